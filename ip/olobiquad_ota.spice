@@ -33,26 +33,31 @@ xmpd1 e1 g1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
 xmpd2 e2 g2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
 
 * output branch p: sources 0.75 i1, sinks 0.75 i2
+* the fixed source and cmfb sink carry 10 uA, so the cmfb sink's gm exceeds every copy's
+* and a copy's current error moves the output common mode by a few mV, not tens
 xmpsp ap g1 vdd vdd sg13_lv_pmos w=12u l=1u ng=3 as=0 ad=0 ps=0 pd=0
-xmpfp ap vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
+xmpfp ap vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=0 ad=0 ps=0 pd=0
 xmpcp outp vbpc ap vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=0 ad=0 ps=0 pd=0
 xmncp outp vbnc bp vss sg13_lv_nmos w=6u l=1u ng=3 as=0 ad=0 ps=0 pd=0
 xmnsp bp d2 vss vss sg13_lv_nmos w=3u l=1.5u ng=3 as=0 ad=0 ps=0 pd=0
-* long cmfb sinks keep gm low, so their mismatch barely reaches the input
-xmcmp bp cmfb vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0 ad=0 ps=0 pd=0
+* 48 um2 keeps the sink's own vt error near 0.56 mV, which the output common mode takes in full
+xmcmp bp cmfb vss vss sg13_lv_nmos w=24u l=2u ng=6 as=0 ad=0 ps=0 pd=0
 
 * output branch n: sources 0.75 i2, sinks 0.75 i1
 xmpsn an g2 vdd vdd sg13_lv_pmos w=12u l=1u ng=3 as=0 ad=0 ps=0 pd=0
-xmpfn an vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
+xmpfn an vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=0 ad=0 ps=0 pd=0
 xmpcn outn vbpc an vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=0 ad=0 ps=0 pd=0
 xmncn outn vbnc bn vss sg13_lv_nmos w=6u l=1u ng=3 as=0 ad=0 ps=0 pd=0
 xmnsn bn d1 vss vss sg13_lv_nmos w=3u l=1.5u ng=3 as=0 ad=0 ps=0 pd=0
-xmcmn bn cmfb vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0 ad=0 ps=0 pd=0
+xmcmn bn cmfb vss vss sg13_lv_nmos w=24u l=2u ng=6 as=0 ad=0 ps=0 pd=0
 
 * output load
 * keeps the lightly loaded phases near 30 mhz of crossover while the sar phase keeps its speed
-xclp outp vss cap_cmim w=33u l=33u
-xcln outn vss cap_cmim w=33u l=33u
+* two units a side, since the kit's generator draws at most 30 um a side
+xclp_1 outp vss cap_cmim w=23.35u l=23.35u
+xclp_2 outp vss cap_cmim w=23.35u l=23.35u
+xcln_1 outn vss cap_cmim w=23.35u l=23.35u
+xcln_2 outn vss cap_cmim w=23.35u l=23.35u
 
 * switched-capacitor cmfb
 xccp outp cmfb cap_cmim w=8u l=8u
