@@ -1,4 +1,5 @@
 olobiquad clkgen: phase timing of the clock generator on its switch loads
+.include $ROOT/benches/sar_load.spice
 .param t_ramp=200n
 .csparam half={vdd/2}
 
@@ -26,7 +27,10 @@ cp2d p2d 0 170f
 cp2db p2db 0 170f
 crst rst 0 100f
 crstb rstb 0 100f
-csar sar 0 150f
+
+* the sar drive sees the next stage's gates, as in the filter testbenches
+vmid mid 0 0.6
+xsar mid mid sar mid mid vdd 0 bench_sar
 
 .save v(p1) v(p1d) v(p2) v(p2d) v(sar) v(rst) i(vdd)
 .tran 0.1n 4u 2.2u

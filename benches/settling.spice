@@ -10,7 +10,8 @@ vinn inn_src 0 0.4
 vprep prep 0 0.4
 vpren pren 0 0.8
 
-.save v(outp) v(outn) v(xdut.p1) v(sar) v(xdut.v1p) v(xdut.v1n)
+.save v(outp) v(outn) v(xdut.p1) v(sar) v(xdut.v1p) v(xdut.v1n) v(vdd)
++ v(xdut.xota2.ap) v(xdut.xota2.an) v(xdut.xota2.bp) v(xdut.xota2.bn)
 .tran 5n 51.6u 50.9u uic
 .control
 run
@@ -18,9 +19,19 @@ let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2
 let p1 = v(xdut.p1)
 let sar = v(sar)
+
+* drops across the output stack of ota2, source to sink, both branches
+let source_p = v(vdd) - v(xdut.xota2.ap)
+let cascode_p = v(xdut.xota2.ap) - v(outp)
+let ncascode_p = v(outp) - v(xdut.xota2.bp)
+let sink_p = v(xdut.xota2.bp)
+let source_n = v(vdd) - v(xdut.xota2.an)
+let cascode_n = v(xdut.xota2.an) - v(outn)
+let ncascode_n = v(outn) - v(xdut.xota2.bn)
+let sink_n = v(xdut.xota2.bn)
 set wr_singlescale
 set wr_vecnames
-wrdata settling.txt vout vocm p1 sar
+wrdata settling.txt vout vocm p1 sar source_p cascode_p ncascode_p sink_p source_n cascode_n ncascode_n sink_n
 rusage time
 .endc
 .end

@@ -12,9 +12,13 @@ vpren pren 0 0.6
 .ic v(xdut.v1p)={rail*vdd} v(xdut.v1n)={rail*vdd} v(outp)={rail*vdd} v(outn)={rail*vdd}
 + v(xdut.vg1p)={rail*vdd} v(xdut.vg1n)={rail*vdd} v(xdut.vg2p)={rail*vdd} v(xdut.vg2n)={rail*vdd}
 
-.save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.p2)
+.save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.p2) v(xdut.hold)
 + v(xdut.vg1p) v(xdut.vg1n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi)
-.tran 5n 24u uic
++ v(xdut.xota1.x1) v(xdut.xota1.y1) v(xdut.xota1.x2) v(xdut.xota1.y2)
++ v(xdut.xota2.x1) v(xdut.xota2.y1) v(xdut.xota2.x2) v(xdut.xota2.y2)
+
+* hold falls about 25.3 us in, then 20 cycles of filtering
+.tran 5n 36u uic
 .control
 run
 let cm1 = (v(xdut.v1p) + v(xdut.v1n)) / 2
@@ -23,10 +27,17 @@ let vgcm1 = (v(xdut.vg1p) + v(xdut.vg1n)) / 2
 let vgcm2 = (v(xdut.vg2p) + v(xdut.vg2n)) / 2
 let p1 = v(xdut.p1)
 let p2 = v(xdut.p2)
+let hold = v(xdut.hold)
 let vcmi = v(xdut.vcmi)
+
+* follower source to drain, one column a follower
+let vsd11 = v(xdut.xota1.x1) - v(xdut.xota1.y1)
+let vsd12 = v(xdut.xota1.x2) - v(xdut.xota1.y2)
+let vsd21 = v(xdut.xota2.x1) - v(xdut.xota2.y1)
+let vsd22 = v(xdut.xota2.x2) - v(xdut.xota2.y2)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt cm1 cm2 vgcm1 vgcm2 p1 p2 vcmi
+wrdata startup.txt cm1 cm2 vgcm1 vgcm2 p1 p2 vcmi hold vsd11 vsd12 vsd21 vsd22
 rusage time
 .endc
 .end

@@ -42,7 +42,7 @@ xmpdr er gr vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
 xmpsr ar gr vdd vdd sg13_lv_pmos w=12u l=1u ng=3 as=0 ad=0 ps=0 pd=0
 xmpfr ar vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=0 ad=0 ps=0 pd=0
 xmpcr vbcm vbpc ar vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=0 ad=0 ps=0 pd=0
-xmncr vbcm vbnc br vss sg13_lv_nmos w=6u l=1u ng=3 as=0 ad=0 ps=0 pd=0
+xmncr vbcm vbnc br vss sg13_lv_nmos w=12u l=1u ng=3 as=0 ad=0 ps=0 pd=0
 xmnsr br dr vss vss sg13_lv_nmos w=3u l=1.5u ng=3 as=0 ad=0 ps=0 pd=0
 xmcmr br vbcm vss vss sg13_lv_nmos w=24u l=2u ng=6 as=0 ad=0 ps=0 pd=0
 

@@ -38,7 +38,7 @@ xmpd2 e2 g2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
 xmpsp ap g1 vdd vdd sg13_lv_pmos w=12u l=1u ng=3 as=0 ad=0 ps=0 pd=0
 xmpfp ap vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=0 ad=0 ps=0 pd=0
 xmpcp outp vbpc ap vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=0 ad=0 ps=0 pd=0
-xmncp outp vbnc bp vss sg13_lv_nmos w=6u l=1u ng=3 as=0 ad=0 ps=0 pd=0
+xmncp outp vbnc bp vss sg13_lv_nmos w=12u l=1u ng=3 as=0 ad=0 ps=0 pd=0
 xmnsp bp d2 vss vss sg13_lv_nmos w=3u l=1.5u ng=3 as=0 ad=0 ps=0 pd=0
 * 48 um2 keeps the sink's own vt error near 0.56 mV, which the output common mode takes in full
 xmcmp bp cmfb vss vss sg13_lv_nmos w=24u l=2u ng=6 as=0 ad=0 ps=0 pd=0
@@ -47,7 +47,7 @@ xmcmp bp cmfb vss vss sg13_lv_nmos w=24u l=2u ng=6 as=0 ad=0 ps=0 pd=0
 xmpsn an g2 vdd vdd sg13_lv_pmos w=12u l=1u ng=3 as=0 ad=0 ps=0 pd=0
 xmpfn an vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=0 ad=0 ps=0 pd=0
 xmpcn outn vbpc an vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=0 ad=0 ps=0 pd=0
-xmncn outn vbnc bn vss sg13_lv_nmos w=6u l=1u ng=3 as=0 ad=0 ps=0 pd=0
+xmncn outn vbnc bn vss sg13_lv_nmos w=12u l=1u ng=3 as=0 ad=0 ps=0 pd=0
 xmnsn bn d1 vss vss sg13_lv_nmos w=3u l=1.5u ng=3 as=0 ad=0 ps=0 pd=0
 xmcmn bn cmfb vss vss sg13_lv_nmos w=24u l=2u ng=6 as=0 ad=0 ps=0 pd=0
 

@@ -60,22 +60,27 @@ proc runs::response {path fit release step cycles low high offset {scale 1.0}} {
 }
 
 # an exponential approach after the sar gate closes, inside one phase 1
-proc runs::settling {path final kick tau} {
+proc runs::settling {path final kick tau {held_offset 0.0}} {
     variable vdd
     # the gate's edge crosses half the supply half-way between two points
     set connect 251.5e-9
     set rows {}
     for {set n 0} {$n <= 600} {incr n} {
         set t [expr {$n * 1e-9}]
-        set vout [expr {$t < $connect ? $final + $kick : $final + $kick * exp(-($t - $connect) / $tau)}]
+        set vout [expr {$t < $connect ? $final + $held_offset : $final + $kick * exp(-($t - $connect) / $tau)}]
         set sar [expr {$t < $connect ? 0.0 : ($t > 492e-9 ? 0.0 : $vdd)}]
-        lappend rows [list $t $vout 0.6 [p1 $t] $sar]
+
+        # the p cascode dips to 120 mV in the window, the n sink to 30 mV before it
+        set window [expr {$t > 300e-9 && $t < 310e-9}]
+        set cascode_p [expr {$window ? 0.12 : 0.2}]
+        set sink_n [expr {$t < 100e-9 ? 0.03 : 0.25}]
+        lappend rows [list $t $vout 0.6 [p1 $t] $sar 0.3 $cascode_p 0.2 0.25 0.3 0.2 0.2 $sink_n]
     }
-    write $path {time vout vocm p1 sar} $rows
+    write $path {time vout vocm p1 sar source_p cascode_p ncascode_p sink_p source_n cascode_n ncascode_n sink_n} $rows
 }
 
 # two common modes decaying to 0.6 V with their own time constants
-proc runs::startup {path tau1 tau2 size cycles} {
+proc runs::startup {path tau1 tau2 size cycles {vg_error 0.0} {release 25.25e-6}} {
     variable period
     variable vdd
     set rows {}
@@ -83,10 +88,16 @@ proc runs::startup {path tau1 tau2 size cycles} {
         set t [expr {$n * $period / 50}]
         set p1 [p1 $t]
         set p2 [p1 [expr {$t + $period / 2}]]
+        set hold [expr {$t < $release ? $vdd : 0.0}]
+
+        # after release, integrator 2's virtual ground sits off vcmi and one follower drops 50 mV
+        set after [expr {$t >= $release}]
+        set vg2 [expr {0.37 + $after * $vg_error}]
+        set vsd [expr {0.2 - $after * 0.05}]
         lappend rows [list $t [expr {0.6 + $size * exp(-$t / $tau1)}] [expr {0.6 + $size * exp(-$t / $tau2)}] \
-            0.37 0.37 $p1 $p2 0.37]
+            0.37 $vg2 $p1 $p2 0.37 $hold 0.2 0.2 $vsd 0.3]
     }
-    write $path {time cm1 cm2 vgcm1 vgcm2 p1 p2 vcmi} $rows
+    write $path {time cm1 cm2 vgcm1 vgcm2 p1 p2 vcmi hold vsd11 vsd12 vsd21 vsd22} $rows
 }
 
 # a tone through a gain and a delay, ready from a given time

@@ -37,6 +37,27 @@ proc post {script folder {vdd 1.2}} {
     return $figures
 }
 
+# the same, with every value of a figure printed more than once
+proc post_all {script folder {vdd 1.2}} {
+    set figures {}
+    set saved [array get ::env]
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) $vdd
+    set status [catch {exec [info nameofexecutable] [file join $::root meas $script] 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    if {$status} {
+        return -code error $output
+    }
+    foreach line [split $output \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            return -code error "unparsed line \"$line\""
+        }
+        dict lappend figures $name $value
+    }
+    return $figures
+}
+
 proc fresh {name} {
     set folder [makeDirectory $name]
     file delete -force {*}[glob -nocomplain -directory $folder *]
@@ -105,19 +126,59 @@ test settling-slower {twice the time constant reads twice the time} -body {
     near [dict get [post settling_post.tcl $folder] t_settle_ns] [expr {20.0 * log(0.3 / 0.0004)}] 0.5
 } -result ok
 
+test settling-held {the held output and its difference from the end of the window} -body {
+    set folder [fresh held]
+    runs::settling [file join $folder settling.txt] 0.4 -0.3 10e-9 0.0005
+    set figures [post settling_post.tcl $folder]
+    list [near [dict get $figures vout_held_v] 0.4005 1e-6] \
+        [near [dict get $figures held_minus_final_mv] 0.5 0.001]
+} -result {ok ok}
+
+test settling-stack {the least drop of each output-stack device inside the window only} -body {
+    set folder [fresh stack]
+    runs::settling [file join $folder settling.txt] 0.4 -0.3 10e-9
+    set figures [post settling_post.tcl $folder]
+    list [near [dict get $figures cascode_vds_min_mv] 120.0 1e-6] \
+        [near [dict get $figures sink_vds_min_mv] 250.0 1e-6] \
+        [near [dict get $figures source_vds_min_mv] 300.0 1e-6] \
+        [near [dict get $figures ncascode_vds_min_mv] 200.0 1e-6]
+} -result {ok ok ok ok}
+
 test startup-order {the slower common mode is picked, in either order} -body {
     set first [fresh first]
     set second [fresh second]
-    runs::startup [file join $first startup.txt] 1e-6 3e-6 0.6 40
-    runs::startup [file join $second startup.txt] 3e-6 1e-6 0.6 40
+    runs::startup [file join $first startup.txt] 1e-6 3e-6 0.6 80
+    runs::startup [file join $second startup.txt] 3e-6 1e-6 0.6 80
     set slow [expr {3.0 * log(0.6 / 0.01)}]
     list [near [dict get [post startup_post.tcl $first] cm_settle_us] $slow 0.26] \
         [near [dict get [post startup_post.tcl $second] cm_settle_us] $slow 0.26]
 } -result {ok ok}
 
+test startup-vg-known {a virtual ground 4 mV below vcmi after release reads 4 mV, the other 0} -body {
+    set folder [fresh vgknown]
+    runs::startup [file join $folder startup.txt] 1e-6 1e-6 0.6 80 -0.004
+    set figures [post_all startup_post.tcl $folder]
+    list [near [lindex [dict get $figures vg_cm_err_mv] 0] 0.0 1e-6] \
+        [near [lindex [dict get $figures vg_cm_err_mv] 1] 4.0 1e-6]
+} -result {ok ok}
+
+test startup-vg-before-release {an error during hold does not count} -body {
+    set folder [fresh vghold]
+    runs::startup [file join $folder startup.txt] 1e-6 1e-6 0.6 80 -0.004 35e-6
+    post_all startup_post.tcl $folder
+} -returnCodes error -match glob -result {*phase ends after hold*}
+
+test startup-follower {the follower's least and greatest drop over the filtering cycles} -body {
+    set folder [fresh follower]
+    runs::startup [file join $folder startup.txt] 1e-6 1e-6 0.6 80
+    set figures [post_all startup_post.tcl $folder]
+    list [near [dict get $figures follower_vsd_max_mv] 300.0 1e-6] \
+        [near [dict get $figures follower_vsd_min_mv] 150.0 1e-6]
+} -result {ok ok}
+
 test startup-unsettled {a common mode still off at the end fails} -body {
     set folder [fresh unsettled]
-    runs::startup [file join $folder startup.txt] 1e-6 30e-6 0.6 40
+    runs::startup [file join $folder startup.txt] 1e-6 30e-6 0.6 80
     post startup_post.tcl $folder
 } -returnCodes error -match glob -result {*still more than*}
 
