@@ -1,4 +1,4 @@
-olobiquad supply: analog supply current over 20 cycles after ready, filtering a full-scale tone
+olobiquad supply: analog supply current over 20 cycles from 1 us after hold is released, filtering a full-scale tone
 .include $ROOT/ip/olobiquad.spice
 .include $ROOT/benches/sar_load.spice
 .param t_ramp=200n t_rst=600n
@@ -9,20 +9,22 @@ vinn inn_src 0 sin(0.6 -0.2 10k)
 vprep prep 0 0.6
 vpren pren 0 0.6
 
-.save v(ready) i(vdda) i(vddd)
-.tran 5n 125u uic
+* hold falls about 25.3 us after power-up; averaging after ready instead read 0.12 uA more
+.save v(xdut.hold) i(vdda) i(vddd)
+.tran 5n 38u uic
 .control
 run
-meas tran t_ready when v(ready)=0.6 rise=1
-let t_end = t_ready + 10u
-meas tran idda avg i(vdda) from=$&t_ready to=$&t_end
-meas tran iddd avg i(vddd) from=$&t_ready to=$&t_end
+meas tran t_hold when v(xdut.hold)=0.6 fall=1
+let t_start = t_hold + 1u
+let t_end = t_start + 10u
+meas tran idda avg i(vdda) from=$&t_start to=$&t_end
+meas tran iddd avg i(vddd) from=$&t_start to=$&t_end
 let idd = -idda * 1e6
 let idd_dig = -iddd * 1e6
 echo "idd_ua = $&idd"
 echo "idd_dig_ua = $&idd_dig"
-let t_ready_us = t_ready * 1e6
-echo "t_ready_us = $&t_ready_us"
+let t_hold_us = t_hold * 1e6
+echo "t_hold_us = $&t_hold_us"
 rusage time
 .endc
 .end
