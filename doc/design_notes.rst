@@ -104,3 +104,151 @@ Sequencer counting twice as fast in co-simulation
    bridge now has one threshold at half the supply. A co-simulation of the sequencer alone at
    typical then gave hold falling 48.0 cycles after the synchronised release and ready rising
    176.0 cycles after that.
+
+Simulator settings and run time
+-------------------------------
+
+Nearly all of a whole-circuit run is device evaluation. At typical, with the sign-off options
+(gear, reltol = 1e-3, abstol = 10 pA, chgtol = 1 fC and a 5 ns step cap), the 48-cycle
+``startup`` deck (rail 0) took 162 s, which is 3.4 s a clock cycle, for 32101 accepted and
+11766 rejected time points and 129054 Newton iterations. Of the 162 s, 146 s went to loading
+the matrix and 7 s to factoring it, so KLU in place of Sparse 1.3 saved nothing (162.3 s
+against 163.7 s).
+
+The co-simulated sequencer (d_cosim and its bridges) makes ngspice lower the truncation error
+tolerance trtol from its default of 7 to 1 for the whole circuit, and the log says "Reducing
+trtol to 1 for xspice 'A' devices". ``.options trtol`` can't undo this, so the control
+variable ``xtrtol`` is set in the start-up file through ``[spice] init``
+(``set xtrtol=7``). This restores the default time-step control of the analog part and halves
+the run time.
+
+The runs below are hand runs of the project's decks at tt_1p20V_27C on the schematic, made on
+2026-12-23 with the sign-off options unless a change is named, while other simulations shared
+the machine. Rows marked "earlier" were measured before this study, with the sign-off options
+of that time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Settings
+     - Time (s)
+     - Accepted / rejected points
+     - Figure
+   * - settling
+     - reference: reltol = 1e-5, chgtol = 1e-17 (trtol 1)
+     - 2133
+     - 542034 / 66425
+     - 67.75 ns
+   * - settling
+     - sign-off options (earlier)
+     - 433
+     -
+     - 60.8 ns
+   * - settling
+     - reltol = 1e-4 (earlier)
+     - 815
+     -
+     - 62.4 ns
+   * - settling
+     - chgtol = 1e-14 (earlier)
+     - 268
+     -
+     - 58.3 ns
+   * - settling
+     - 25 ns step cap (earlier)
+     - 407
+     -
+     - 61.0 ns
+   * - settling
+     - xtrtol = 7
+     - 224
+     - 39476 / 13029
+     - 61.37 ns
+   * - settling
+     - xtrtol = 7, chgtol = 1e-14
+     - 168
+     - 26026 / 7062
+     - 58.17 ns
+   * - startup, rail 0
+     - sign-off options
+     - 164
+     - 32101 / 11766 (KLU run)
+     - 3.555 us
+   * - startup, rail 1
+     - sign-off options
+     - 166
+     -
+     - 3.855 us
+   * - startup, rail 0
+     - xtrtol = 7
+     - 101
+     - 17433 / 5578
+     - 3.537 us
+   * - startup, rail 1
+     - xtrtol = 7
+     - 106
+     - 17441 / 5609
+     - 3.817 us
+   * - startup, rail 0
+     - xtrtol = 7, chgtol = 1e-14
+     - 69
+     - 11471 / 3128
+     - 3.586 us
+   * - startup, rail 0
+     - xtrtol = 7, abstol = 1 nA
+     - 101
+     - 17283 / 5744
+     - 3.532 us
+   * - startup, rail 0
+     - xtrtol = 7, maxord = 3
+     - 107
+     - 17433 / 5578
+     - 3.537 us
+   * - response
+     - xtrtol = 7
+     - 314
+     - 55489 / 18275
+     - -3.0779 dB at 20 kHz, -0.0064 dB DC
+   * - supply, 250 cycles
+     - xtrtol = 7, chgtol = 1e-14
+     - 367
+     - 61774 / 16934
+     - 210.73 uA after ready, 210.61 uA from 1 us after hold
+
+Each setting is judged against a tight reference of the same bench at the same corner. The
+tolerances are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Tolerance
+   * - ``settling.t_settle_ns``
+     - no further from the reference than the sign-off options (2 ns aimed at)
+   * - ``response.gain_20k_db``
+     - 0.01 dB
+   * - ``response.dc_gain_db``
+     - 0.01 dB
+   * - ``function.gain_err_db``
+     - 0.01 dB
+   * - ``supply.idd_ua``
+     - 0.5 uA
+   * - ``startup.cm_settle_us``
+     - 0.2 us
+
+The settling time is set mostly by reltol. The reference reads 67.75 ns, so the sign-off
+options read 7 ns short and reltol = 1e-4 still 5.4 ns short. No setting faster than the
+reference meets the 2 ns aim, and this stays open. ``xtrtol = 7`` reads 6.4 ns short, closer to
+the reference than the sign-off options, while chgtol = 1e-14 moves the figure 3 ns further
+away and is not used. The settling row has 130 ns of margin to its 200 ns limit.
+
+The chosen set is the sign-off options unchanged (gear, reltol = 1e-3, abstol = 10 pA,
+chgtol = 1 fC) with ``set xtrtol=7``. KLU, abstol = 1 nA and maxord = 3 gained nothing, and a
+wider step cap gained 6% at trtol 1.
+
+The supply current is averaged over 20 cycles from 1 us after hold falls (25.3 us after
+power-up at typical) rather than after ready, so the deck runs 76 cycles instead of 250. In the
+250-cycle run the two windows read 210.61 uA and 210.73 uA, 0.12 uA apart. The shortened deck
+read 210.63 uA in 161 s. The response fit can't end sooner. Cutting the 150-cycle run moved the
+20 kHz gain by 0.011 dB at 65 us and 0.015 dB at 55 us, and the DC gain by 0.007 dB and 0.016 dB.
