@@ -17,6 +17,8 @@ let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let p1 = v(xdut.p1)
 let ready = v(ready)
+* ten digits can print two time points near a clock edge as one time, which the post refuses
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt vout vin p1 ready

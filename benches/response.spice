@@ -18,6 +18,8 @@ let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let p1 = v(xdut.p1)
 let hold = v(xdut.hold)
+* ten digits can print two time points near a clock edge as one time, which the post refuses
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata response.txt vout vin p1 hold

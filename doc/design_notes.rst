@@ -215,6 +215,21 @@ of that time.
      - 367
      - 61774 / 16934
      - 210.73 uA after ready, 210.61 uA from 1 us after hold
+   * - startup, rail 0
+     - reference: reltol = 1e-5, chgtol = 1e-17 (trtol 1)
+     - 882
+     - 217706 / 24347
+     - 3.550 us
+   * - function
+     - xtrtol = 7 (signoff sim)
+     - 930
+     -
+     - -0.0361 dB
+   * - settling at ss_1p08V_85C
+     - xtrtol = 7 (signoff sim)
+     - 239
+     -
+     - 83.41 ns
 
 Each setting is judged against a tight reference of the same bench at the same corner. The
 tolerances are:
@@ -252,3 +267,12 @@ power-up at typical) rather than after ready, so the deck runs 76 cycles instead
 250-cycle run the two windows read 210.61 uA and 210.73 uA, 0.12 uA apart. The shortened deck
 read 210.63 uA in 161 s. The response fit can't end sooner. Cutting the 150-cycle run moved the
 20 kHz gain by 0.011 dB at 65 us and 0.015 dB at 55 us, and the DC gain by 0.007 dB and 0.016 dB.
+
+The startup reference reads 3.550 us, and ``xtrtol = 7`` reads 3.537 us and 3.817 us at the
+two rails. No reference was run for ``response``, ``function`` or ``supply``, because a tight
+run of each would take one to three hours.
+
+At 432 cycles ``function`` is still the longest run and is above the 600 s aimed at on the
+schematic. With ``xtrtol = 7`` two time points near a clock edge came less than 1e-14 s apart and
+printed as one time at ten digits, so ``function`` and ``response`` write their tables with
+fifteen digits.
