@@ -29,6 +29,8 @@ let source_n = v(vdd) - v(xdut.xota2.an)
 let cascode_n = v(xdut.xota2.an) - v(outn)
 let ncascode_n = v(outn) - v(xdut.xota2.bn)
 let sink_n = v(xdut.xota2.bn)
+* ten digits can print two time points near a clock edge as one time, which the post refuses
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt vout vocm p1 sar source_p cascode_p ncascode_p sink_p source_n cascode_n ncascode_n sink_n

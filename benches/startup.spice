@@ -35,6 +35,8 @@ let vsd11 = v(xdut.xota1.x1) - v(xdut.xota1.y1)
 let vsd12 = v(xdut.xota1.x2) - v(xdut.xota1.y2)
 let vsd21 = v(xdut.xota2.x1) - v(xdut.xota2.y1)
 let vsd22 = v(xdut.xota2.x2) - v(xdut.xota2.y2)
+* ten digits can print two time points near a clock edge as one time, which the post refuses
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt cm1 cm2 vgcm1 vgcm2 p1 p2 vcmi hold vsd11 vsd12 vsd21 vsd22
