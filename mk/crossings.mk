@@ -1,0 +1,20 @@
+CROSSING_CONFIG := design/olobiquad_design.toml
+CROSSINGS := ss_1p08V_m20C ff_1p08V_85C ss_1p08V_85C_bcs ff_1p32V_m20C_wcs
+CROSSING_BENCHES := offset loop_dm loop_cm clkgen fvf ota_gain
+
+.PHONY: crossings
+
+# each block's shortest testbench at the crossings of the ranges, outside sign-off
+# every log is kept, failures too, and the run goes on past a failing bench
+crossings: seq
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner --out build/crossings/run \
+	            > build/crossings/$${bench}_$$corner.log 2>&1 || status=1; \
+	        cat build/crossings/$${bench}_$$corner.log; \
+	    done; \
+	    $(SIGNOFF) sim $(CROSSING_CONFIG) margins --schematic --corner $$corner --out build/crossings/run \
+	        > build/crossings/margins_$$corner.log 2>&1 || status=1; \
+	    cat build/crossings/margins_$$corner.log; \
+	done; exit $$status
