@@ -1,0 +1,52 @@
+namespace eval meas {}
+
+# figures echoed by a batch run as "case NAME" followed by "figure = value"
+# lines. every case must print every figure exactly once, and any error line
+# voids the run
+proc meas::log_cases {text cases names} {
+    set pattern {(?i)error|abort|singular|too small|no convergence|iteration limit|gmin stepping failed|source stepping failed}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp $pattern $line]} {
+            return -code error "simulation log line $number: [string trim $line]"
+        }
+    }
+
+    set result [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^case (\S+)$} $line -> name]} {
+            if {$name ni $cases} {
+                return -code error "simulation log has an unknown case $name"
+            }
+            if {[dict exists $result $name]} {
+                return -code error "simulation log has case $name twice"
+            }
+            dict set result $name [dict create]
+            set current $name
+        } elseif {[regexp {^(\w+) = (\S+)$} $line -> name value] && $name in $names} {
+            if {$current eq ""} {
+                return -code error "simulation log prints $name before any case"
+            }
+            if {[dict exists $result $current $name]} {
+                return -code error "simulation log prints $name twice in case $current"
+            }
+            number "$name of case $current" $value
+            dict set result $current $name $value
+        }
+    }
+
+    foreach name $cases {
+        if {![dict exists $result $name]} {
+            return -code error "simulation log has no case $name"
+        }
+        foreach figure $names {
+            if {![dict exists $result $name $figure]} {
+                return -code error "simulation log has no $figure in case $name"
+            }
+        }
+    }
+    return $result
+}
