@@ -105,6 +105,36 @@ Sequencer counting twice as fast in co-simulation
    typical then gave hold falling 48.0 cycles after the synchronised release and ready rising
    176.0 cycles after that.
 
+Output common mode moving with mismatch
+   Over 50 mismatch samples at typical the output common mode of the OTA sat 13.1 mV (sigma)
+   from vcm, -32.9 to +21.1 mV. The CMFB sinks (2 um / 4 um at 2.6 uA, gm of 26 uS) had less
+   gm than any copy in the branch (59 to 103 uS), so each copy's current error reached the
+   output common mode amplified, in the OTA and in the single-branch vbcm replica alike (vbcm
+   alone had 11.9 mV of sigma). The fixed PMOS source and the CMFB sink of each branch and of
+   the replica now carry 10 uA (32 um / 1 um and 24 um / 2 um). Over the same 50 samples the
+   sigma is 1.85 mV (mean minus three sigma -8.1 mV), the offset sigma 1.34 mV, and each OTA
+   draws about 15 uA more (``signoff sim`` of ``offset`` at tt_1p20V_27C, schematic).
+
+NMOS copy sinks at the edge of saturation
+   The higher branch current raised the gate-source voltage of the NMOS output cascodes, and
+   the copy sinks below them kept only 16 mV above their saturation voltage at ss_1p08V_m20C.
+   The cascodes and their replica are now 12 um / 1 um, which leaves at least 63 mV on the
+   copy sinks and 103 mV on the CMFB sinks at the four corners (``margins``, schematic).
+
+Start-up testbench ending before hold fell
+   ``startup`` stopped at 24 us, before hold fell at about 25.3 us, so the virtual grounds it
+   printed were held at vcmi by the reset switches. It now runs to 36 us and judges the virtual
+   grounds over the 20 cycles after the release. At ss_1p08V_m20C (rail 0) the two integrators
+   read 1.4 and 2.1 mV from vcmi with the followers at 277 to 281 mV of source-drain voltage.
+   A hand run with Cd's top plate cleared to vcm instead of vcmi read 12.9 and 177.8 mV, and
+   the followers swung up to 471 mV, past the shunt's threshold, so the figure catches the
+   fault that R3 describes.
+
+Tables that repeat a time point
+   A ``function`` run stopped in its post script because two time points less than 1e-14 s
+   apart were written as one time with ten digits. Every whole-circuit testbench now writes
+   fifteen digits.
+
 Simulator settings and run time
 -------------------------------
 

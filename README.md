@@ -32,7 +32,7 @@ feedback is switched-capacitor.
 | vdd_dig | supply | 1.2 V for the sequencer |
 | vss | supply | ground |
 | clk | input | 2 MHz, the rising edge starts phase 1 |
-| rst_n | input | active-low reset, asynchronous assert, synchronised release |
+| rst_n | input | active-low reset, asserted from power-up until the supplies and clock are up; asynchronous assert, synchronised release |
 | ibias | input | 10 uA into the block |
 | vcm | input | 0.6 V signal and output common mode |
 | inp, inn | input | vcm +- 0.2 V |
