@@ -306,3 +306,10 @@ At 432 cycles ``function`` is still the longest run and is above the 600 s aimed
 schematic. With ``xtrtol = 7`` two time points near a clock edge came less than 1e-14 s apart and
 printed as one time at ten digits, so ``function`` and ``response`` write their tables with
 fifteen digits.
+
+The ``function`` testbench alone sets chgtol = 10 fC in its deck, since it is the longest run.
+At typical on the schematic with ``xtrtol`` = 7, a ``signoff sim`` run of it took 658 s of
+analysis time and read a gain error of -0.0286 dB, against 930 s and -0.0361 dB with the
+sign-off chgtol of 1 fC, a difference of 0.0075 dB. No tight-tolerance reference of this
+testbench has been run, so the item stays in the pending list.
+
