@@ -11,10 +11,6 @@ xmsh2 x2 y2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0
 * width leaves that share unchanged and keeps the sinks saturated at ss hot
 xmk1 y1 vbn vss vss sg13_lv_nmos w=4u l=10u ng=1 as=0 ad=0 ps=0 pd=0
 xmk2 y2 vbn vss vss sg13_lv_nmos w=4u l=10u ng=1 as=0 ad=0 ps=0 pd=0
-* each follower loop crosses over near 300 mhz with 7 degrees unless y carries a dominant pole
-* 5 um squares keep it at 47 degrees or more without taking the main loop below 58
-xcy1 y1 vdd cap_cmim w=5u l=5u
-xcy2 y2 vdd cap_cmim w=5u l=5u
 
 * input devices, k = 2, near weak inversion for gm1
 xm1 d1 inn x1 x1 sg13_lv_pmos w=32u l=1u ng=8 as=0 ad=0 ps=0 pd=0
