@@ -83,8 +83,9 @@ proc row {segments} {
 
         set j [track_index $upper $ring]
         set yt [expr {$ytop + $pitch * ($j + 1)}]
-        rect metal1 [expr {$cx - $hx}] [expr {$ring_top - 0.08}] [expr {$cx + $hx}] [expr {$yt + 0.15}]
+        # narrow straps, since a solid metal1 bridge turns the ring into a wide line next to the gate pads (M1.e)
         for {set vx [expr {$cx - $hx + 0.6}]} {$vx < $cx + $hx - 0.5} {set vx [expr {$vx + 1.2}]} {
+            rect metal1 [expr {$vx - 0.1}] [expr {$ring_top - 0.08}] [expr {$vx + 0.1}] $yt
             via 1 $vx $yt
         }
         dict lappend spans upper,$ring [expr {$cx - $hx}] [expr {$cx + $hx}]
@@ -104,6 +105,12 @@ proc row {segments} {
         foreach net $gates {
             set gx [expr {$cx + ($k + 0.5 - $nf / 2.0) * $fingerpitch}]
             set gy [expr {$y - $w / 2.0 - 0.22}]
+            # both pads are lengthened to the minimum metal2 area (M2.d), the top one is left unwired
+            set half [expr {max(0.1, ($l - 0.22) / 2.0)}]
+            foreach sign {1 -1} {
+                rect metal2 [expr {$gx - $half}] [expr {$y + $sign * ($w / 2.0 + 0.075)}] \
+                    [expr {$gx + $half}] [expr {$y + $sign * ($w / 2.0 + 0.795)}]
+            }
             set j [track_index $lower $net]
             set yt [expr {$ybottom - $pitch * ($j + 1)}]
             via 2 $gx $gy
