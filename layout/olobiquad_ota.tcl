@@ -37,10 +37,31 @@ proc device {type w l nf} {
 set tracks {}
 set rowtop 0.0
 set pitch 0.6
-set fanout {}
 
-proc track_index {list net} {
-    return [lsearch -exact $list $net]
+# sides of the differential signal; wires of opposite sides are kept apart, because
+# coupling between them counts twice in the differential loop
+set phase {
+    inp 1 x1 1 d1 1 y2 1 g2 1 e2 1 outp 1 h2 1
+    inn -1 x2 -1 d2 -1 y1 -1 g1 -1 e1 -1 outn -1 h1 -1
+}
+proc side {net} {
+    global phase
+    return [expr {[dict exists $phase $net] ? [dict get $phase $net] : 0}]
+}
+
+# channel order: one side, quiet nets, the other side; a wider step where the side flips
+proc channel {nets} {
+    global pitch
+    set sorted [lsort -command {apply {{a b} {expr {[side $b] - [side $a]}}}} $nets]
+    set offsets {}
+    set offset 0.0
+    set last 0
+    foreach net $sorted {
+        set offset [expr {$offset + ([side $net] * $last < 0 ? 2 * $pitch : $pitch)}]
+        if {[side $net] != 0} { set last [side $net] }
+        lappend offsets $net $offset
+    }
+    return $offsets
 }
 
 # a row of segments on a shared y, each one generated device with its own tap ring
@@ -61,11 +82,24 @@ proc row {segments} {
             if {$net ni $lower} { lappend lower $net }
         }
     }
-    set y [expr {$rowtop - 0.45 - $pitch * [llength $upper] - $hy}]
+    set upper [channel $upper]
+    set lower [channel $lower]
+    set y [expr {$rowtop - 0.45 - [lindex $upper end] - $hy}]
     set ytop [expr {$y + $hy}]
     set ybottom [expr {$y - $hy}]
 
-    set x 0.0
+    # rows end at x = 0, next to the trunks
+    set width 0.0
+    set previous ""
+    foreach segment $segments {
+        lassign $segment type w l ring strips gates
+        if {$previous ne "" && $previous ne [list $ring $w]} {
+            set width [expr {$width + ([lindex $previous 0] ne $ring ? 3.0 : 1.0)}]
+        }
+        set width [expr {$width + [llength $gates] * ($l + 0.38) + 1.02}]
+        set previous [list $ring $w]
+    }
+    set x [expr {-$width}]
     set previous ""
     set spans {}
     foreach segment $segments {
@@ -81,8 +115,7 @@ proc row {segments} {
         set cx [snap [expr {$x + $hx}]]
         getcell [device $type $w $l $nf] child 0 0 parent $cx [snap $y]
 
-        set j [track_index $upper $ring]
-        set yt [expr {$ytop + $pitch * ($j + 1)}]
+        set yt [expr {$ytop + [dict get $upper $ring]}]
         # narrow straps, since a solid metal1 bridge turns the ring into a wide line next to the gate pads (M1.e)
         for {set vx [expr {$cx - $hx + 0.6}]} {$vx < $cx + $hx - 0.5} {set vx [expr {$vx + 1.2}]} {
             rect metal1 [expr {$vx - 0.1}] [expr {$ring_top - 0.08}] [expr {$vx + 0.1}] $yt
@@ -93,8 +126,7 @@ proc row {segments} {
         set k 0
         foreach net $strips {
             set sx [expr {$cx + ($k - $nf / 2.0) * $fingerpitch}]
-            set j [track_index $upper $net]
-            set yt [expr {$ytop + $pitch * ($j + 1)}]
+            set yt [expr {$ytop + [dict get $upper $net]}]
             via 2 $sx $y
             rect metal3 [expr {$sx - 0.1}] $y [expr {$sx + 0.1}] $yt
             via 2 $sx $yt
@@ -111,8 +143,7 @@ proc row {segments} {
                 rect metal2 [expr {$gx - $half}] [expr {$y + $sign * ($w / 2.0 + 0.075)}] \
                     [expr {$gx + $half}] [expr {$y + $sign * ($w / 2.0 + 0.795)}]
             }
-            set j [track_index $lower $net]
-            set yt [expr {$ybottom - $pitch * ($j + 1)}]
+            set yt [expr {$ybottom - [dict get $lower $net]}]
             via 2 $gx $gy
             rect metal3 [expr {$gx - 0.1}] $gy [expr {$gx + 0.1}] $yt
             via 2 $gx $yt
@@ -123,16 +154,14 @@ proc row {segments} {
         set previous [list $ring $w]
     }
 
-    foreach side {upper lower} sign {1 -1} base [list $ytop $ybottom] {
-        set j 0
-        foreach net [set $side] {
-            set xs [dict get $spans $side,$net]
-            set yt [expr {$base + $sign * $pitch * ($j + 1)}]
+    foreach channel {upper lower} sign {1 -1} base [list $ytop $ybottom] {
+        dict for {net offset} [set $channel] {
+            set xs [dict get $spans $channel,$net]
+            set yt [expr {$base + $sign * $offset}]
             lappend tracks [list $net $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-            incr j
         }
     }
-    set rowtop [expr {$ybottom - 0.45 - $pitch * [llength $lower] - 1.0}]
+    set rowtop [expr {$ybottom - 0.45 - [lindex $lower end] - 2.0}]
 }
 
 # repeat a pattern of nets
@@ -168,6 +197,14 @@ set well2 {sg13_lv_pmos 4 1 x2 {x2 x2 d2 x2 y2 x2 d2 x2 x2} {x2 inp inp inn inn 
 row [list $well1 $well2]
 row [list $well2 $well1]
 
+# follower sinks
+row {{sg13_lv_nmos 4 10 vss {y1 vss y2} {vbn vbn}}}
+
+# nmos diodes with their copies, diodes in the middle as d1 d2 d2 d1
+set strips {bp bp vss bp vss h1 vss d1 vss d2 vss d2 vss d1 vss h2 vss bn vss bn bn}
+set gates {bp d2 d2 d2 d1 d1 d1 d1 d2 d2 d2 d2 d1 d1 d2 d2 d1 d1 d1 bn}
+row [list [list sg13_lv_nmos 1 1.5 vss $strips $gates]]
+
 # nmos cascodes
 row {
     {sg13_lv_nmos 4 1 vss {outp outp bp outp bp} {outp vbnc vbnc vbnc}}
@@ -176,17 +213,9 @@ row {
     {sg13_lv_nmos 4 1 vss {bn outn bn outn outn} {vbnc vbnc vbnc outn}}
 }
 
-# nmos diodes with their copies, diodes in the middle as d1 d2 d2 d1
-set strips {bp bp vss bp vss h1 vss d1 vss d2 vss d2 vss d1 vss h2 vss bn vss bn bn}
-set gates {bp d2 d2 d2 d1 d1 d1 d1 d2 d2 d2 d2 d1 d1 d2 d2 d1 d1 d1 bn}
-row [list [list sg13_lv_nmos 1 1.5 vss $strips $gates]]
-
 # cmfb sinks
 set strips {vss vss bp vss bn vss bn vss bp vss bp vss bn vss vss}
 row [list [list sg13_lv_nmos 4 2 vss $strips [list vss {*}[times 12 cmfb] vss]]]
-
-# follower sinks
-row {{sg13_lv_nmos 4 10 vss {y1 vss y2} {vbn vbn}}}
 
 # cmfb switches
 row {
@@ -229,11 +258,11 @@ foreach c $capacitors {
 }
 set x [expr {$xmax + 2.0}]
 set trunk {}
-foreach net [dict keys $nets] {
+foreach net [lsort -command {apply {{a b} {expr {[side $b] - [side $a]}}}} [dict keys $nets]] {
     set width [expr {$net in {vdd vss} ? 1.0 : 0.3}]
     set x [expr {$x + $width / 2.0}]
     dict set trunk $net [list [snap $x] $width]
-    set x [expr {$x + $width / 2.0 + 0.35}]
+    set x [expr {$x + $width / 2.0 + ([side $net] != 0 ? 1.0 : 0.5)}]
 }
 set spine $x
 
