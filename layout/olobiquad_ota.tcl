@@ -137,11 +137,13 @@ proc row {segments} {
         foreach net $gates {
             set gx [expr {$cx + ($k + 0.5 - $nf / 2.0) * $fingerpitch}]
             set gy [expr {$y - $w / 2.0 - 0.22}]
-            # both pads are lengthened to the minimum metal2 area (M2.d), the top one is left unwired
-            set half [expr {max(0.1, ($l - 0.22) / 2.0)}]
-            foreach sign {1 -1} {
-                rect metal2 [expr {$gx - $half}] [expr {$y + $sign * ($w / 2.0 + 0.075)}] \
-                    [expr {$gx + $half}] [expr {$y + $sign * ($w / 2.0 + 0.795)}]
+            # short gates get both pads lengthened to the minimum metal2 area (M2.d)
+            if {$l < 0.75} {
+                set half [expr {max(0.1, ($l - 0.22) / 2.0)}]
+                foreach sign {1 -1} {
+                    rect metal2 [expr {$gx - $half}] [expr {$y + $sign * ($w / 2.0 + 0.075)}] \
+                        [expr {$gx + $half}] [expr {$y + $sign * ($w / 2.0 + 0.795)}]
+                }
             }
             set yt [expr {$ybottom - [dict get $lower $net]}]
             via 2 $gx $gy
@@ -185,26 +187,6 @@ row {
     {sg13_lv_pmos 4 0.5 vdd {an outn an outn outn} {vbpc vbpc vbpc outn}}
 }
 
-# shunt devices of the followers
-row {
-    {sg13_lv_pmos 1 0.13 vdd {x1 vdd} {y1}}
-    {sg13_lv_pmos 1 0.13 vdd {vdd x2} {y2}}
-}
-
-# input quad: each well holds half of one side's input and follower fingers, cross-coupled
-set well1 {sg13_lv_pmos 4 1 x1 {x1 x1 d1 x1 y1 x1 d1 x1 x1} {x1 inn inn inp inp inn inn x1}}
-set well2 {sg13_lv_pmos 4 1 x2 {x2 x2 d2 x2 y2 x2 d2 x2 x2} {x2 inp inp inn inn inp inp x2}}
-row [list $well1 $well2]
-row [list $well2 $well1]
-
-# follower sinks
-row {{sg13_lv_nmos 4 10 vss {y1 vss y2} {vbn vbn}}}
-
-# nmos diodes with their copies, diodes in the middle as d1 d2 d2 d1
-set strips {bp bp vss bp vss h1 vss d1 vss d2 vss d2 vss d1 vss h2 vss bn vss bn bn}
-set gates {bp d2 d2 d2 d1 d1 d1 d1 d2 d2 d2 d2 d1 d1 d2 d2 d1 d1 d1 bn}
-row [list [list sg13_lv_nmos 1 1.5 vss $strips $gates]]
-
 # nmos cascodes
 row {
     {sg13_lv_nmos 4 1 vss {outp outp bp outp bp} {outp vbnc vbnc vbnc}}
@@ -216,6 +198,26 @@ row {
 # cmfb sinks
 set strips {vss vss bp vss bn vss bn vss bp vss bp vss bn vss vss}
 row [list [list sg13_lv_nmos 4 2 vss $strips [list vss {*}[times 12 cmfb] vss]]]
+
+# nmos diodes with their copies, diodes in the middle as d1 d2 d2 d1
+set strips {bp bp vss bp vss h1 vss d1 vss d2 vss d2 vss d1 vss h2 vss bn vss bn bn}
+set gates {bp d2 d2 d2 d1 d1 d1 d1 d2 d2 d2 d2 d1 d1 d2 d2 d1 d1 d1 bn}
+row [list [list sg13_lv_nmos 1 1.5 vss $strips $gates]]
+
+# input quad: each well holds half of one side's input and follower fingers, cross-coupled
+set well1 {sg13_lv_pmos 4 1 x1 {x1 x1 d1 x1 y1 x1 d1 x1 x1} {x1 inn inn inp inp inn inn x1}}
+set well2 {sg13_lv_pmos 4 1 x2 {x2 x2 d2 x2 y2 x2 d2 x2 x2} {x2 inp inp inn inn inp inp x2}}
+row [list $well1 $well2]
+row [list $well2 $well1]
+
+# shunt devices of the followers
+row {
+    {sg13_lv_pmos 1 0.13 vdd {x1 vdd} {y1}}
+    {sg13_lv_pmos 1 0.13 vdd {vdd x2} {y2}}
+}
+
+# follower sinks
+row {{sg13_lv_nmos 4 10 vss {y1 vss y2} {vbn vbn}}}
 
 # cmfb switches
 row {
