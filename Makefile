@@ -4,6 +4,7 @@ CORNER ?= tt_1p20V_27C
 WHOLE := response settling supply
 
 include mk/seq.mk
+include mk/layout.mk
 
 .PHONY: all sim $(addprefix sim-,$(WHOLE)) test unit signoff pending times clean
 
