@@ -240,7 +240,6 @@ row {
     {sg13_lv_pmos 2 0.13 vdd {sn vcm} {p1b}}
     {sg13_lv_pmos 2 0.13 vdd {sn outn} {p2b}}
 }
-set bottom $rowtop
 
 # mim capacitors in one column right of the trunks, top plate first as in the schematic
 set capacitors {
