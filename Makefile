@@ -5,6 +5,7 @@ WHOLE := response settling supply
 
 include mk/seq.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 .PHONY: all sim $(addprefix sim-,$(WHOLE)) test unit signoff pending times clean
 
