@@ -11,6 +11,9 @@ xmsh2 x2 y2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0
 * width leaves that share unchanged and keeps the sinks saturated at ss hot
 xmk1 y1 vbn vss vss sg13_lv_nmos w=4u l=10u ng=1 as=0 ad=0 ps=0 pd=0
 xmk2 y2 vbn vss vss sg13_lv_nmos w=4u l=10u ng=1 as=0 ad=0 ps=0 pd=0
+* each follower loop crosses over near 300 mhz with 7 degrees unless y carries a dominant pole
+xcy1 y1 vdd cap_cmim w=4u l=4u
+xcy2 y2 vdd cap_cmim w=4u l=4u
 
 * input devices, k = 2, near weak inversion for gm1
 xm1 d1 inn x1 x1 sg13_lv_pmos w=32u l=1u ng=8 as=0 ad=0 ps=0 pd=0
@@ -52,12 +55,15 @@ xmnsn bn d1 vss vss sg13_lv_nmos w=3u l=1.5u ng=3 as=0 ad=0 ps=0 pd=0
 xmcmn bn cmfb vss vss sg13_lv_nmos w=24u l=2u ng=6 as=0 ad=0 ps=0 pd=0
 
 * output load
-* keeps the lightly loaded phases near 30 mhz of crossover while the sar phase keeps its speed
-* two units a side, since the kit's generator draws at most 30 um a side
+* slows the lightly loaded phases, while the sar phase still settles in time
+* three units a side, since the kit's generator draws at most 30 um a side
+* the third unit buys back the main loop's margin that the follower compensation costs
 xclp_1 outp vss cap_cmim w=23.35u l=23.35u
 xclp_2 outp vss cap_cmim w=23.35u l=23.35u
 xcln_1 outn vss cap_cmim w=23.35u l=23.35u
 xcln_2 outn vss cap_cmim w=23.35u l=23.35u
+xclp_3 outp vss cap_cmim w=23.35u l=23.35u
+xcln_3 outn vss cap_cmim w=23.35u l=23.35u
 
 * switched-capacitor cmfb
 xccp outp cmfb cap_cmim w=8u l=8u

@@ -245,6 +245,7 @@ row {
 set capacitors {
     {23.35 outp vss} {23.35 outn vss} {23.35 outn vss} {23.35 outp vss}
     {8 outp cmfb} {8 outn cmfb} {5.6 sp sbp} {5.6 sn sbn}
+    {4 y1 vdd} {4 y2 vdd} {23.35 outp vss} {23.35 outn vss}
 }
 set xmax 0
 foreach t $tracks { set xmax [expr {max($xmax, [lindex $t 3])}] }

@@ -4,8 +4,13 @@ namespace eval meas {}
 # lines. every case must print every figure exactly once, and any error line
 # voids the run
 proc meas::log_cases {text cases names} {
-    set pattern {(?i)error|abort|singular|too small|no convergence|iteration limit|gmin stepping failed|source stepping failed}
+    set pattern {(?i)error|abort|singular|too small|no convergence|iteration limit|source stepping failed}
     set number 0
+
+    # a failed gmin stepping is only a step on the way when source stepping then completes
+    if {[regexp -nocase {gmin stepping failed} $text] && ![regexp -nocase {source stepping completed} $text]} {
+        return -code error "simulation log: gmin stepping failed and source stepping did not complete"
+    }
     foreach line [split $text \n] {
         incr number
         if {[regexp $pattern $line]} {

@@ -194,4 +194,13 @@ test log-1.10 {empty log fails} -body {
     meas::log_cases "" {side1 side2} $names
 } -returnCodes error -result {simulation log has no case side1}
 
+test fvf-log-source-stepping {an operating point found by source stepping after gmin stepping failed is read} -body {
+    set text "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nNote: Source stepping completed\n$good"
+    dict get [meas::log_cases $text {side1 side2} {pm_deg}] side2 pm_deg
+} -result 48.2
+
+test fvf-log-gmin-only {gmin stepping failed with no completed source stepping voids the run} -body {
+    meas::log_cases "Warning: Dynamic gmin stepping failed\n$good" {side1 side2} {pm_deg}
+} -returnCodes error -match glob -result {*gmin stepping failed*}
+
 cleanupTests
