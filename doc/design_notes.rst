@@ -135,6 +135,18 @@ Tables that repeat a time point
    apart were written as one time with ten digits. Every whole-circuit testbench now writes
    fifteen digits.
 
+Follower loops with 7 degrees of phase margin
+   The ``fvf`` testbench, which breaks each follower loop at its shunt's gate, read 7.0 degrees
+   at typical and 5.5 to 9.9 degrees at the crossings on the schematic, with a crossover near
+   300 MHz, and a hand AC run showed x1 following the input with 17.6 dB of peaking at 310 MHz.
+   The high-impedance node y had only the shunt's small gate and the drains on it, so its pole
+   did not dominate the pole at x. A MIM square from each y to vdd now sets the dominant pole.
+   A 5 um square gave 47.5 degrees at ff_1p32V_m20C on the schematic but cost the main loop
+   4 degrees, which the extracted OTA could not spare. The drawn OTA carries 4 um squares and a
+   third load unit on each output. On the extracted OTA this reads 51.0 degrees for the worse
+   follower and 60.9 degrees for the worst differential loop at ff_1p32V_m20C (``signoff sim``
+   of ``fvf`` and ``loop_dm``), where the extracted OTA without the squares read 31.6 degrees.
+
 Simulator settings and run time
 -------------------------------
 
@@ -312,4 +324,86 @@ At typical on the schematic with ``xtrtol`` = 7, a ``signoff sim`` run of it too
 analysis time and read a gain error of -0.0286 dB, against 930 s and -0.0361 dB with the
 sign-off chgtol of 1 fC, a difference of 0.0075 dB. No tight-tolerance reference of this
 testbench has been run, so the item stays in the pending list.
+
+
+
+Drawn OTA
+---------
+
+The OTA with its CMFB is drawn in Magic from the kit's generators by ``layout/olobiquad_ota.tcl``
+(``make layout``, ``make layout-png``). Its input quad places each side's input and follower
+fingers in two diagonally opposite wells tied to their common source, and every matched row ends
+in dummies whose terminals share one net, so LVS drops them. Wiring between opposite halves of the
+differential signal counts twice in the loop. The first drawing lost about 17 degrees of
+differential phase margin to it (d1 to d2 19 fF, y1 to y2 20 fF, inn to inp 18 fF), so channel
+tracks and trunks are grouped by signal side with quiet nets between them, which brought those
+couplings to 1 to 4 fF. Before the follower compensation this gave 55.8 degrees at ff_1p32V_m20C
+against 62.3 degrees on the schematic. The extraction of that drawing had 146 devices (every finger
+and dummy its own device) and 282 wiring capacitors (846 fF), and an area of 16185 um2. The
+present drawing adds two 4 um and two 23.35 um MIM squares.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs the shortest testbench of each block (``offset``, ``loop_dm``,
+``loop_cm``, ``clkgen``, ``fvf``, ``ota_gain`` and the device probes of ``margins``) at the
+crossings that the ranges allow: slow and cold (ss_1p08V_m20C), fast and hot at low supply
+(ff_1p08V_85C), slow devices with fast passives (ss_1p08V_85C_bcs) and fast devices with slow
+passives (ff_1p32V_m20C_wcs). The table gives the figures of its first run on 2026-12-23, on
+the schematic before the follower compensation and the third load unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1p08V_m20C
+     - ff_1p08V_85C
+     - ss_1p08V_85C_bcs
+     - ff_1p32V_m20C_wcs
+   * - pm_dm, worst of four (deg)
+     - 68.4
+     - 62.6
+     - 64.4
+     - 65.1
+   * - pm_cm, worst of four (deg)
+     - 87.1
+     - 87.8
+     - 87.7
+     - 87.3
+   * - fvf_pm, worse side (deg)
+     - 7.6 (missed)
+     - 8.4 (missed)
+     - 9.9 (missed)
+     - 5.5 (missed)
+   * - offset sigma, 50 samples (mV)
+     - 1.39
+     - 1.31
+     - 1.32
+     - 1.36
+   * - out_cm_mismatch, mean and three sigma (mV)
+     - -6.5
+     - -14.5 (missed)
+     - -10.1 (missed)
+     - -7.3
+   * - OTA gain at rest, at +-0.4 V and +-0.6 V (dB)
+     - 59.6, 55.8, 40.0
+     - 58.3, 45.6, 31.4
+     - 57.7, 45.5, 30.9
+     - 61.6, 61.0, 54.2
+   * - nonoverlap, least (ns)
+     - 5.95
+     - 4.31
+     - 6.16
+     - 2.94
+   * - least saturation margin of the OTA's devices (mV)
+     - 58 (copy mirror)
+     - 60 (shunt)
+     - 93 (copy mirror)
+     - 64 (copy sink)
+
+The follower loops missed everywhere, which the compensation described under the design
+failures mends. The output common mode under mismatch misses its 10 mV band at the two hot
+crossings with 1.08 V, because the static error of the vbcm replica grows there (10.2 mV at
+ff_1p08V_85C in ``ota_gain``). The row is held at typical only, as the mismatch run is, and this
+case stands in the pending list.
 
