@@ -147,6 +147,22 @@ Follower loops with 7 degrees of phase margin
    follower and 60.9 degrees for the worst differential loop at ff_1p32V_m20C (``signoff sim``
    of ``fvf`` and ``loop_dm``), where the extracted OTA without the squares read 31.6 degrees.
 
+DC gain low at the 1.08 V corners
+   ``dc_gain`` read -0.062 dB at ss_1p08V_m20C and -0.050 dB at ss_1p08V_85C against
+   -0.002 dB at typical. Two causes were separated in hand runs of ``response`` on the schematic
+   on 2026-12-23. First, the record ends while the output is still moving, so the fitted DC gain
+   is an extrapolation ((b0 + b1 + b2) / (1 + a1 + a2), with a denominator near 0.004), and
+   refitting the same record over samples 3 to 58 instead of 3 to 98 moved it from -0.062 to
+   +0.014 dB at ss_1p08V_m20C. A copy of the testbench that holds both levels for about seven time
+   constants (step at 95.1 us, end at 175 us) gave steady fits of -0.065 dB (ss_1p08V_m20C),
+   -0.054 dB (ss_1p08V_85C) and -0.0003 dB (typical). Second, the same long run at
+   ss_1p08V_m20C without the bench SAR gave -0.013 dB, which the OTA's gain at the levels reached
+   (at least 58.7 dB at 0.1 V) accounts for, and the fit's residual fell from 2.2 uV to 8 nV rms.
+   The SAR load therefore causes most of the error at low supply. Its wide sampling gates open
+   about when p1 falls, before Cfb's bottom plate is released, which is the likely mechanism but
+   was not tested by a run. The longer record would more than double the testbench's time, so
+   ``response`` keeps its 75 us record, and the item stands in the pending list.
+
 Simulator settings and run time
 -------------------------------
 
