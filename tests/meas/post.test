@@ -16,28 +16,7 @@ proc near {value expected tol} {
     return ok
 }
 
-# runs a post script on a folder and returns its figures as a dict
-proc post {script folder {vdd 1.2}} {
-    set saved [array get ::env]
-    set ::env(SIGNOFF_DIR) $folder
-    set ::env(SIGNOFF_VDD) $vdd
-    set status [catch {exec [info nameofexecutable] [file join $::root meas $script] 2>@1} output]
-    array unset ::env SIGNOFF_*
-    array set ::env $saved
-    if {$status} {
-        return -code error $output
-    }
-    set figures {}
-    foreach line [split $output \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            return -code error "unparsed line \"$line\""
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
-
-# the same, with every value of a figure printed more than once
+# runs a post script on a folder and returns each figure with all its printed values
 proc post_all {script folder {vdd 1.2}} {
     set figures {}
     set saved [array get ::env]
@@ -54,6 +33,15 @@ proc post_all {script folder {vdd 1.2}} {
             return -code error "unparsed line \"$line\""
         }
         dict lappend figures $name $value
+    }
+    return $figures
+}
+
+# the same, with the last value of each figure
+proc post {script folder {vdd 1.2}} {
+    set figures {}
+    dict for {name values} [post_all $script $folder $vdd] {
+        dict set figures $name [lindex $values end]
     }
     return $figures
 }
