@@ -418,7 +418,48 @@ the schematic before the follower compensation and the third load unit.
      - 64 (copy sink)
 
 The follower loops missed everywhere, which the compensation described under the design
-failures mends. The output common mode under mismatch misses its 10 mV band at the two hot
+failures mends. A second ``make crossings`` run the same day, with the compensated OTA simulated
+from its extracted layout (``margins`` from its schematic), read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1p08V_m20C
+     - ff_1p08V_85C
+     - ss_1p08V_85C_bcs
+     - ff_1p32V_m20C_wcs
+   * - pm_dm, worst of four (deg)
+     - 66.7
+     - 61.3
+     - 62.8
+     - 63.6
+   * - pm_cm, worst of four (deg)
+     - 87.7
+     - 88.5
+     - 88.4
+     - 88.1
+   * - fvf_pm, worse side (deg)
+     - 53.1
+     - 50.9
+     - 50.9
+     - 53.3
+   * - offset sigma, 50 samples (mV)
+     - 1.00
+     - 0.95
+     - 0.97
+     - 0.96
+   * - out_cm_mismatch, mean and three sigma (mV)
+     - -6.9
+     - -15.0 (missed)
+     - -10.6 (missed)
+     - -7.7
+
+The offset sigma of the extracted OTA is about 0.4 mV lower than the schematic's at the same
+seeds. The extracted netlist lists every finger as its own device with its own mismatch draw,
+where the schematic gives a device of several fingers one draw. Which of the two the kit's
+mismatch model means to represent was not checked, so the schematic's figure is kept as the
+design figure. The output common mode under mismatch misses its 10 mV band at the two hot
 crossings with 1.08 V, because the static error of the vbcm replica grows there (10.2 mV at
 ff_1p08V_85C in ``ota_gain``). The row is held at typical only, as the mismatch run is, and this
 case stands in the pending list.
