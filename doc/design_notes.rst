@@ -456,10 +456,9 @@ from its extracted layout (``margins`` from its schematic), read:
      - -7.7
 
 The offset sigma of the extracted OTA is about 0.4 mV lower than the schematic's at the same
-seeds. The extracted netlist lists every finger as its own device with its own mismatch draw,
-where the schematic gives a device of several fingers one draw. Which of the two the kit's
-mismatch model means to represent was not checked, so the schematic's figure is kept as the
-design figure. The output common mode under mismatch misses its 10 mV band at the two hot
+seeds. The extracted netlist lists every finger as its own device, each with its own mismatch
+draw. How the kit's models scale the mismatch of one device with several fingers was not checked,
+so the schematic's figure is kept as the design figure. The output common mode under mismatch misses its 10 mV band at the two hot
 crossings with 1.08 V, because the static error of the vbcm replica grows there (10.2 mV at
 ff_1p08V_85C in ``ota_gain``). The row is held at typical only, as the mismatch run is, and this
 case stands in the pending list.
