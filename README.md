@@ -42,41 +42,51 @@ feedback is switched-capacitor.
 
 ## Results
 
-Every figure below is from the schematic (kit devices with estimated wire loads, the sequencer's
-RTL co-simulated), measured by `signoff sim` runs of each testbench at each corner on
-2026-12-23. The worst value over the printed cases is given. The `.ci/run` sign-off run on a
-clean clone the same day (verdict SIGNOFF OPEN) gave the same worst value for every row, and the
-function figure is from that run. The real-number model and the drawn
-OTA are not built yet, so no figure comes from the model or an extracted layout.
+Every figure below is from the `.ci/run` sign-off run on a clean clone on 2026-12-23 (verdict
+SIGNOFF OPEN for `signoff/olobiquad.toml`, SIGNOFF PASS for `signoff/olobiquad_ota.toml`). The
+OTA is simulated from its extracted layout in every testbench. The bias block, the clock
+generator, the switched-capacitor network and the transmission gates are schematic with
+estimated wire loads, and the sequencer's RTL is co-simulated. The worst value over the printed
+cases is given. No figure comes from the model, which is not built yet.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m20C | ss_1p08V_85C | ff_1p32V_m20C |
 |---|---|---|---|---|---|
-| settling, 0.1% after the SAR connects (ns) | 200 max (150 stretch) | 60.8 | 72.4 | 79.7 | 48.7 |
-| gain at 20 kHz relative to DC (dB) | -3.0 +- 0.4 | -3.058 | -2.978 | -3.001 | -3.087 |
-| DC gain (dB) | +- 0.1 | 0.003 | -0.054 | -0.042 | 0.003 |
-| function, 10 kHz gain error (dB) | +- 0.2, typical only | -0.013 | | | |
-| OTA offset sigma, 50 samples (mV) | 2 max (1 stretch), typical only | 1.39 | | | |
-| differential phase margin, four cases (deg) | 55 min | 64.3 | 67.8 | 66.7 | 61.7 |
-| common-mode phase margin, four cases (deg) | 55 min | 87.5 | 87.4 | 87.5 | 87.5 |
-| output common mode within 10 mV, either rail (us) | 20 max | 4.57 | 4.08 | 4.55 | 4.58 |
-| supply current of vdd (uA) | 300 max, typical only | 174.0 | | | |
-| sar drive margin to p2 (ns) | 1 min | 4.12 | 5.99 | 6.85 | 2.69 |
-| non-overlap of p1 and p2 (ns) | 2 to 10 | 4.09 | 5.95 | 6.81 | 2.67 |
-| p1d, p2d after p1, p2 (ns) | 1 min | 3.00 | 4.38 | 5.09 | 1.93 |
+| settling, 0.1% after the SAR connects (ns) | 200 max (150 stretch) | 56.0 | 73.9 | 82.3 | 54.3 |
+| gain at 20 kHz relative to DC (dB) | -3.0 +- 0.4 | -3.024 | -3.042 | -3.038 | -3.050 |
+| DC gain (dB) | +- 0.1 | -0.040 | -0.013 | -0.027 | -0.022 |
+| function, 10 kHz gain error (dB) | +- 0.2, typical only | -0.029 | | | |
+| OTA offset sigma, 50 samples (mV) | 2 max (1 stretch), typical only | 0.96 | | | |
+| output common mode under mismatch, mean and three sigma (mV) | +- 10, typical only | -8.5 | | | |
+| differential phase margin, four cases (deg) | 55 min | 63.2 | 66.7 | 65.5 | 60.9 |
+| common-mode phase margin, four cases (deg) | 55 min | 88.2 | 87.7 | 88.3 | 88.3 |
+| follower loop phase margin, both sides (deg) | 45 min | 52.1 | 53.1 | 53.1 | 51.1 |
+| output common mode within 10 mV, either rail (us) | 20 max | 4.00 | 0.51 | 5.07 | 3.59 |
+| virtual grounds from vcmi after hold, either rail (mV) | 10 max | 2.9 | 1.9 | 5.5 | 1.6 |
+| supply current of vdd (uA) | 300 max, typical only | 210.7 | | | |
+| sar drive margin to p2 (ns) | 1 min | 4.08 | 5.90 | 6.76 | 2.67 |
+| non-overlap of p1 and p2 (ns) | 2 to 10 | 4.09 | 5.95 | 6.80 | 2.67 |
+| p1d, p2d after p1, p2 (ns) | 1 min | 3.01 | 4.38 | 5.09 | 1.93 |
 
-The offset misses its 1 mV stretch goal. THD and the model's agreement with the transistors
-wait for the real-number model, and the sequencer's testbench, reset test and flow are not built.
-These items, and each part not built yet, are listed in `signoff/pending`.
+The drawn OTA passes DRC and LVS and holds its differential phase margin on its own
+configuration (the same figures). Its area is 16185 um2 before the follower compensation and the
+third load units were added (`doc/design_notes.rst`). The offset sigma of the extracted OTA is
+lower than the schematic's 1.34 mV at the same seeds, because every extracted finger draws its
+own mismatch, so the schematic's figure stands as the design figure and the 1 mV stretch goal
+stays listed. THD and the model's agreement with the transistors wait for the real-number model,
+and the sequencer's testbench, reset test and flow are not built. These items, the run-time
+budget and each part not built yet are listed in `signoff/pending`.
 
 ## Use
 
-`make sim` runs the whole circuit at the typical corner and prints its figures. `make test` runs
-the Tcl unit tests, then `signoff run` on the configuration in `signoff/`, then prints the open
-items of `signoff/pending` and the CPU time of each simulation.
+`make sim` runs the whole circuit at the typical corner and prints its figures. `make test` builds
+the sequencer and the OTA's layout, runs the Tcl unit tests, then `signoff run` on both
+configurations in `signoff/`, then prints the open items of `signoff/pending` and the CPU time
+of each simulation. `make layout` draws the OTA in Magic, `make layout-png` redraws its picture
+and `make crossings` runs the shortest testbenches at the crossings of the ranges.
 
 The project needs `signoff`, the sign-off tool of this design flow, with ngspice 45 (with its
 Icarus co-simulation library), Icarus Verilog, Yosys and Tcl 8.6 with tcllib, and the IHP SG13G2
-PDK under `$PDK_ROOT`. The last line of `signoff run` is
+PDK under `$PDK_ROOT`, Magic, Netgen and KLayout. The last line of `signoff run` is
 its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
@@ -86,6 +96,8 @@ is on the pending list.
 |---|---|
 | ip | one SPICE subcircuit a block, and the top |
 | rtl | the reset sequencer |
+| layout | the Magic script that draws the OTA, and its picture script |
+| design | a design-time configuration for the crossings and device probes, outside sign-off |
 | benches | ngspice testbenches, one for each row of the limits |
 | meas | Tcl measurements that the testbenches run on their waveforms |
 | tests | tcltest suites and their cases |
