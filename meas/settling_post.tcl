@@ -13,18 +13,12 @@ lassign [meas::sample $time $vocm [list $connect]] cm_start
 # held output, 2 ns before the sar connects
 lassign [meas::sample $time $vout [list [expr {$connect - 2e-9}]]] held
 
-set cm_peak 0.0
-set least [dict create]
-foreach name $stack {
-    dict set least $name Inf
+# the window from connection to the end of p1
+set inside [lmap t $time {expr {$t >= $connect && $t <= $end}}]
+proc window {values} {
+    lmap value $values keep $::inside {if {$keep} {set value} else continue}
 }
-foreach t $time cm $vocm {*}[concat {*}[lmap name $stack {list $name [set $name]}]] {
-    if {$t < $connect || $t > $end} continue
-    set cm_peak [expr {max($cm_peak, abs($cm - $cm_start))}]
-    foreach name $stack {
-        dict set least $name [expr {min([dict get $least $name], [set $name])}]
-    }
-}
+set cm_peak [meas::worst [lmap cm [window $vocm] {expr {abs($cm - $cm_start)}}] max]
 
 meas::figure t_settle_ns [expr {[meas::settle $time $vout $connect $end] * 1e9}]
 meas::figure vout_held_v $held
@@ -33,6 +27,6 @@ meas::figure held_minus_final_mv [expr {($held - $final) * 1e3}]
 meas::figure window_ns [expr {($end - $connect) * 1e9}]
 meas::figure cm_peak_mv [expr {$cm_peak * 1e3}]
 foreach device {source cascode ncascode sink} {
-    set drop [expr {min([dict get $least ${device}_p], [dict get $least ${device}_n])}]
+    set drop [meas::worst [concat [window [set ${device}_p]] [window [set ${device}_n]]] min]
     meas::figure ${device}_vds_min_mv [expr {$drop * 1e3}]
 }
