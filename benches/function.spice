@@ -10,8 +10,8 @@ vprep prep 0 0.6
 vpren pren 0 0.6
 
 .save v(outp) v(outn) v(inp) v(inn) v(xdut.p1) v(ready)
-* a coarser charge tolerance for this run alone keeps it under 15 minutes
-.options chgtol=1e-14
+* the longest run, so its charge tolerance is 100 fc; the gain error moved by 0.001 db from 10 fc on the extracted ota
+.options chgtol=1e-13
 .tran 5n 216u uic
 .control
 run
