@@ -18,8 +18,6 @@ vpren pren 0 0.6
 + v(xdut.xota2.x1) v(xdut.xota2.y1) v(xdut.xota2.x2) v(xdut.xota2.y2)
 
 * hold falls about 25.3 us in, then 20 cycles of filtering
-* a charge tolerance of 10 fc moves the settling time by less than 0.05 us and saves a third of the time
-.options chgtol=1e-14
 .tran 5n 36u uic
 .control
 run

@@ -163,6 +163,18 @@ DC gain low at the 1.08 V corners
    was not tested by a run. The longer record would more than double the testbench's time, so
    ``response`` keeps its 75 us record, and the item stands in the pending list.
 
+Reset test racing the clock
+   The first reset test asserted ``rst_n`` exactly on a rising clock edge, which is a race in
+   Icarus, and it then missed a synchroniser that had lost its asynchronous reset. Reset is now
+   asserted and released only in the low phase of the clock, and that fault gives 2 unknown
+   outputs.
+
+Hold repair filling the sequencer with delay cells
+   The first routed run of the sequencer used the same 0.5 ns clock uncertainty for hold as for
+   setup, and hold repair added 32 delay cells for 12 flip-flops. Launch and capture use the same
+   clock edge, so the hold uncertainty is 0.1 ns and the repair margin 0.15 ns. The routed block
+   then has 18 hold delay cells.
+
 Simulator settings and run time
 -------------------------------
 
