@@ -9,19 +9,25 @@ if {![file isdirectory $root]} {
     exit 1
 }
 
-set logs [lsort [glob -nocomplain -directory $root -- */*/run.log */*/*/run.log]]
-if {[llength $logs] == 0} {
+# a deck's run folder holds run.log; a command bench's holds command.log and
+# the logs of the ngspice runs that the command made, which are all counted
+set runs [lsort -unique [lmap log [glob -nocomplain -directory $root -- \
+    */*/run.log */*/*/run.log */*/command.log */*/*/command.log] {file dirname $log}]]
+if {[llength $runs] == 0} {
     puts stderr "no run logs under $root"
     exit 1
 }
 set total 0.0
 puts [format "%-40s %10s" run seconds]
-foreach log $logs {
-    set run [file dirname [string range $log [string length $root]+1 end]]
-    set fd [open $log]
-    set text [read $fd]
-    close $fd
-    set seconds [lmap {- value} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {set value}]
+foreach folder $runs {
+    set run [string range $folder [string length $root]+1 end]
+    set seconds {}
+    foreach log [lsort [glob -nocomplain -directory $folder -- *.log]] {
+        set fd [open $log]
+        set text [read $fd]
+        close $fd
+        lappend seconds {*}[lmap {- value} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {set value}]
+    }
     if {[llength $seconds] == 0} {
         puts [format "%-40s %10s" $run "no time"]
         continue

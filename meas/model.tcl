@@ -1,0 +1,86 @@
+namespace eval meas {
+    variable settings {
+        phase_ns ci1 cin cfb cd ci2 ca unit_ff gm_us cout_ff cin_ota_ff slew_ua offset_mv
+    }
+}
+
+# width and length of the capacitor units, which every array must share
+proc meas::unit_size {path} {
+    variable arrays
+    set shape ""
+    foreach card [spice_cards [read_text netlist $path]] {
+        if {![regexp -nocase "^x([join $arrays |])\[pn\]_\[0-9\]+(\\s|\$)" $card]} continue
+        set device [device $card]
+        set parameters [dict get $device parameters]
+        foreach key {w l} {
+            if {![dict exists $parameters $key]} {
+                return -code error "unit [dict get $device name] has no $key"
+            }
+            set $key [spice_value [dict get $parameters $key]]
+        }
+        if {$shape eq ""} {
+            set shape [list $w $l [dict get $device name]]
+        } elseif {abs($w - [lindex $shape 0]) > 1e-6 * $w || abs($l - [lindex $shape 1]) > 1e-6 * $l} {
+            return -code error "units [lindex $shape 2] and [dict get $device name] differ in size"
+        }
+    }
+    if {$shape eq ""} {
+        return -code error "netlist $path has no capacitor units"
+    }
+    dict create w [lindex $shape 0] l [lindex $shape 1]
+}
+
+# Transconductance and own output capacitance of an OTA from its gain at one
+# frequency on the single-pole slope, without and with an extra load on each
+# output. The frequency must lie well above the dominant pole.
+proc meas::ota_drive {f gain_own gain_loaded extra} {
+    foreach name {f gain_own gain_loaded extra} {
+        number $name [set $name]
+        if {[set $name] <= 0.0} {
+            return -code error "$name must be positive, not [set $name]"
+        }
+    }
+    if {$gain_loaded >= $gain_own} {
+        return -code error "the gain with the extra load ($gain_loaded) is not below the gain without it ($gain_own)"
+    }
+    set w [expr {2.0 * acos(-1.0) * $f}]
+    set gm [expr {$w * $extra / (1.0 / $gain_loaded - 1.0 / $gain_own)}]
+    dict create gm $gm cout [expr {$gm / ($w * $gain_own)}] gbw [expr {$f * $gain_own}]
+}
+
+# the model's settings file: one "name value" line each, then the gain table
+# as "gain output dB" lines rising in output
+proc meas::model_settings {values gain} {
+    variable settings
+    set lines {}
+    foreach name $settings {
+        if {![dict exists $values $name]} {
+            return -code error "model setting $name is missing"
+        }
+        number $name [dict get $values $name]
+        lappend lines [format "%s %.9g" $name [dict get $values $name]]
+    }
+    foreach name [dict keys $values] {
+        if {$name ni $settings} {
+            return -code error "model setting $name is unknown"
+        }
+    }
+    if {[catch {llength $gain} count] || $count < 2} {
+        return -code error "the gain table needs at least two points"
+    }
+    set previous ""
+    foreach point $gain {
+        if {[catch {llength $point} size] || $size != 2} {
+            return -code error "gain point \"$point\" is not an output and a gain"
+        }
+        lassign $point output db
+        number "gain point output" $output
+        number "gain point gain" $db
+        if {$previous ne "" && $output <= $previous} {
+            return -code error "gain points do not rise in output ($previous then $output)"
+        }
+        set previous $output
+        lappend lines [format "gain %.9g %.9g" $output $db]
+    }
+    return "[join $lines \n]\n"
+}
