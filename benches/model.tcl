@@ -15,11 +15,12 @@ set dir $env(SIGNOFF_DIR)
 set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
 set top [file join $root ip olobiquad.spice]
 
-# timing shared by the transistor reference and the model: hold falls at the
-# clock edge near 25.25 us, so the step lands in p2 after the fifth sample
+# Timing shared by the transistor reference and the model. Hold falls at the
+# clock edge near 25.25 us, so the step lands in p2 after the fifth sample and
+# the record holds 40 samples from the release.
 set t_rst 600e-9
 set t_step 27.6e-6
-set t_end 55.5e-6
+set t_end 45.5e-6
 set level 0.1
 set fs 2e6
 
@@ -102,8 +103,8 @@ vacn inn hn dc 0 ac -0.5}
 
 # dc gain against differential output
 set targets {}
-for {set k 0} {$k < 25} {incr k} {
-    lappend targets [format %.2f [expr {0.05 * $k - 0.6}]]
+for {set k -12} {$k <= 12} {incr k} {
+    lappend targets [format %.2f [expr {0.05 * $k}]]
 }
 set sweep {}
 set cases {}
@@ -250,7 +251,7 @@ if {[catch {
     foreach case $cases {
         lappend gain [list [dict get $gain_log $case vod] [dict get $gain_log $case gain_db]]
     }
-    set rest [dict get $gain_log p[lsearch -exact [lmap x $targets {expr {abs($x)}}] [tcl::mathfunc::min {*}[lmap x $targets {expr {abs($x)}}]]]]
+    set rest [dict get $gain_log p[lsearch -exact $targets 0.00]]
     set drive [meas::ota_drive $probe [dict get $ac_log gain_own] [dict get $ac_log gain_loaded] $extra]
     set cout [dict get $drive cout]
     set cin_ota [expr {[dict get $ac_log cin_ota_ff] * 1e-15}]
@@ -291,6 +292,8 @@ vprep prep 0 0.6
 vpren pren 0 0.6
 
 .save v(outp) v(outn) v(inp) v(inn) v(xdut.p1) v(xdut.hold)
+* a coarser charge tolerance, as in the function testbench, keeps the four corners near 1,000 s
+.options chgtol=1e-14
 .tran 5n @T_END@ uic
 .control
 run

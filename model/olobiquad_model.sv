@@ -1,7 +1,5 @@
 `timescale 1ns / 1ps
 
-// Real-number model of olobiquad. Voltages are differential (outp - outn) and
-// charges are per side in fF V, so a side's capacitor counts give the equations.
 module olobiquad_model #(
     parameter real    PHASE_NS    = 240.0,
     parameter integer CI1         = 41,
@@ -10,11 +8,11 @@ module olobiquad_model #(
     parameter integer CD          = 4,
     parameter integer CI2         = 53,
     parameter integer CA          = 3,
-    parameter real    UNIT_FF     = 48.3,
-    parameter real    GM_US       = 573.0,
-    parameter real    COUT_FF     = 2700.0,
-    parameter real    CIN_OTA_FF  = 60.0,
-    parameter real    SLEW_UA     = 450.0,
+    parameter real    UNIT_FF     = 47.9,
+    parameter real    GM_US       = 475.0,
+    parameter real    COUT_FF     = 2667.0,
+    parameter real    CIN_OTA_FF  = 497.0,
+    parameter real    SLEW_UA     = 79.3,
     parameter real    OFFSET_MV   = 0.0,
     parameter real    WIRE_VG_FF  = 20.0,
     parameter real    WIRE_V1_FF  = 51.0,
@@ -59,7 +57,7 @@ module olobiquad_model #(
     real error [0:POINTS-1];
     integer count;
 
-    // state
+    // state, in differential volts and per-side charge in fF V
     real q1, v1, q2, v2;
     real sample_in, sample_v1, sample_v2;
     real vout;
