@@ -1,6 +1,5 @@
 `timescale 1ns / 1ps
 
-// clock, reset and input timed as in the transistor harness, one row a cycle at the end of p1
 module model_tb;
 
     real vdd = 1.2;
@@ -63,7 +62,7 @@ module model_tb;
         $fdisplay(fd, "time vin vout hold ready");
     end
 
-    // 50% points of the harness's 1 ns edges
+    // clock and reset at the 50% points of the transistor harness's 1 ns edges
     initial begin
         #250.5;
         forever begin
@@ -89,6 +88,7 @@ module model_tb;
         end
     end
 
+    // one row a cycle, just after the model updates its output at the end of p1
     always @(negedge clk) begin
         #0.25;
         $fdisplay(fd, "%.9e %.12e %.12e %0d %0d", $realtime * 1e-9, inp - inn, outp - outn,
