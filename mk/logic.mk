@@ -1,4 +1,4 @@
-LOGIC_MODEL ?= tests/cases/model_stub.sv
+LOGIC_MODEL ?= model/olobiquad_model.sv
 
 .PHONY: logic flow
 
