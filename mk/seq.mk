@@ -15,3 +15,9 @@ $(SEQ_VVP): rtl/olobiquad_seq.sv
 
 $(SEQ_COSIM): $(SEQ_VVP) scripts/seq_cosim.tcl
 	tclsh scripts/seq_cosim.tcl $(SEQ_VVP) $@
+
+# the synthesised netlist at transistor level against the rtl, edge by edge
+.PHONY: seq-check
+
+seq-check: $(SEQ_NETLIST)
+	tclsh scripts/seq_check.tcl build/seq/check
