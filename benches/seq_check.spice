@@ -29,8 +29,10 @@ xnlatch sl1 hold 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 .save v(hold) v(ready) v(xseq.sync_0) v(xseq.run_n) v(xseq.count_1) v(xseq.count_2)
 + v(xseq.count_3) v(xseq.count_4) v(xseq.count_5) v(xseq.count_6) v(xseq.count_7)
 
-* ready rises about 113.25 us in
-.tran 5n 114u 0 50n
+* Ready rises about 113.25 us in. With steps of up to 50 ns a flop toggled
+* during the step into a clock edge, before its clock moved, so the step stays
+* capped at 5 ns.
+.tran 5n 114u 0 5n
 .control
 run
 let hold = v(hold)
