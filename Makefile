@@ -7,6 +7,7 @@ WHOLE := response settling supply
 include mk/seq.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/datasheet.mk
 include mk/logic.mk
 
 .PHONY: all sim $(addprefix sim-,$(WHOLE)) test unit signoff pending times clean

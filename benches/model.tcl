@@ -292,8 +292,8 @@ vprep prep 0 0.6
 vpren pren 0 0.6
 
 .save v(outp) v(outn) v(inp) v(inn) v(xdut.p1) v(xdut.hold)
-* a coarser charge tolerance, as in the function testbench, keeps the four corners near 1,000 s
-.options chgtol=1e-14
+* 100 fc as in the response testbench; at 10 fc the ff fit moved by 0.1 db
+.options chgtol=1e-13
 .tran 5n @T_END@ uic
 .control
 run

@@ -11,6 +11,8 @@ vpren pren 0 0.6
 
 * hold falls about 25.3 us after power-up; averaging after ready instead read 0.12 uA more
 .save v(xdut.hold) i(vdda) i(vddd)
+* at 100 fc the average lies within 0.06 ua of a reltol 1e-5 reference and the run takes half the time
+.options chgtol=1e-13
 .tran 5n 38u uic
 .control
 run

@@ -89,13 +89,11 @@ Time step too small at clock edges
    series resistor of the MIM model each still stopped somewhere, most of them within 20 us.
    The same testbench without the standard cells ran cleanly. A run from a computed operating
    point (no uic, supplies on from the start) and a run with the sequencer's clock behind a kit
-   buffer each went 30 us where the reference run stopped at 3.75 us, but one run each is no
-   proof. The whole-circuit testbenches therefore run the sequencer's RTL compiled by Icarus in
-   ngspice's d_cosim, with kit buffers (sg13g2_buf_1) on its inputs and outputs, so the logic
-   acts in every run. The transistor netlist is still built and checked against the kit's port
-   order, and the item stays open in the pending list. Removing the 528 transistors also cut the
-   CPU time a cycle by about 2.3 times. The testbenches run with gear integration,
-   reltol = 1e-3, abstol = 10 pA and chgtol = 1 fC.
+   buffer each went 30 us where the reference run stopped at 3.75 us. The whole-circuit
+   testbenches therefore run the sequencer's RTL compiled by Icarus in ngspice's d_cosim, with
+   kit buffers (sg13g2_buf_1) on its inputs and outputs, so the logic acts in every run.
+   Removing the 528 transistors also cut the CPU time a cycle by about 2.3 times. The runs with
+   the cells that followed are described under "The sequencer on its cells".
 
 Sequencer counting twice as fast in co-simulation
    The first whole-circuit runs with the co-simulated sequencer released hold 11.5 us after the
@@ -174,6 +172,23 @@ Hold repair filling the sequencer with delay cells
    setup, and hold repair added 32 delay cells for 12 flip-flops. Launch and capture use the same
    clock edge, so the hold uncertainty is 0.1 ns and the repair margin 0.15 ns. The routed block
    then has 18 hold delay cells.
+
+Model strings read with a case statement
+   In Icarus 13 a ``case`` on a string read from the settings file stopped the run with
+   "%cmp/u operand width mismatch". The keys are compared in an if-else chain instead.
+
+Slew rate read from the 20 to 80% slope
+   The average slope of a full-scale step read 21 V/us at typical, which linear settling alone
+   gives (tau about 17 ns in that test). The fastest slope of the step shows a plateau of
+   24.3 V/us over about 20 ns, which is true slewing, so the model bench takes the fastest slope
+   of the slower edge and turns it into an output current with the test's load (79 uA at
+   typical).
+
+OTA input capacitance left out of the model
+   The OTA presents about 0.50 pF per side to a differential input at every corner, because each
+   input device sees the whole differential input. This is a quarter of CI1 and sets the feedback
+   factor (0.79 for integrator 1 in p1, 0.73 in p2), so the model takes it from the
+   characterisation.
 
 Simulator settings and run time
 -------------------------------
@@ -475,3 +490,148 @@ crossings with 1.08 V, because the static error of the vbcm replica grows there 
 ff_1p08V_85C in ``ota_gain``). The row is held at typical only, as the mismatch run is, and this
 case stands in the pending list.
 
+
+
+The sequencer on its cells
+--------------------------
+
+``make seq-check`` (``benches/seq_check.spice``) simulates the synthesised sequencer alone at
+typical on the kit's standard cells, from reset to ready. The supply is on from the start and
+the run begins from a computed operating point with rst_n low. The clock and rst_n come through
+100 ohm and a kit buffer, and the time step is capped at 5 ns. Every change of hold, ready, the
+synchroniser and count bits 1 to 7 is compared with the same stimulus in Icarus. In the run of
+2026-12-23 all 225 edges matched, the largest delay after the RTL edge was 0.65 ns, and the run
+took 441 s. At that cost it is a make target and not a sign-off testbench.
+
+The hand runs below were made at typical on 2026-12-23 with the sign-off options unless a change
+is named, while other simulations shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Settings
+     - Outcome
+     - Time (s)
+   * - sequencer alone
+     - 1 ns supply ramp with uic, 5 ns step cap
+     - converged, edges equal to the RTL
+     - 395
+   * - sequencer alone
+     - computed operating point, 5 ns step cap
+     - converged, edges equal to the RTL
+     - 398
+   * - sequencer alone
+     - 1 ns supply ramp with uic, 50 ns step cap
+     - a count flop toggled in the first step into a clock edge, then time step too small at 29.75 us
+     - 94
+   * - sequencer alone
+     - 1 ns supply ramp with uic, 250 ns step cap
+     - a count edge lost and hold late by 22 us, then time step too small at 54.25 us
+     - 146
+   * - sequencer alone
+     - trapezoidal, computed operating point, 5 ns step cap
+     - time step too small at 72.5 us
+     - 263
+   * - sequencer alone
+     - computed operating point, 10 ns step cap
+     - time step too small at 56.75 us
+     - 196
+   * - sequencer alone
+     - computed operating point, 5 ns step cap, no kit buffer on the clock
+     - time step too small at 38.25 us
+     - 142
+   * - sequencer alone
+     - reltol = 1e-4, computed operating point, 10 ns step cap
+     - converged, edges equal to the RTL
+     - 624
+   * - start-up to ready, co-simulated sequencer, extracted OTA
+     - computed operating point, 5 ns step cap, 114 us
+     - converged, hold falls at 25252.9 ns and ready rises at 113252.9 ns
+     - 975
+   * - start-up to ready, sequencer's cells, extracted OTA
+     - computed operating point, kit buffers on the sequencer's inputs, 5 ns step cap, 114 us
+     - converged, hold falls at 25251.1 ns and ready rises at 113251.1 ns
+     - 2285
+
+Long time steps into a clock edge can flip a flop in a wrong solution that ngspice accepts, so
+any run with the standard cells keeps the step at 5 ns or below. Gear integration, a computed
+operating point and the clock behind a kit buffer converged together, and dropping any one of
+them stopped the run somewhere. The whole-circuit run with the cells is one run only, and it
+costs 2.3 times the co-simulated run, so the whole-circuit testbenches keep the co-simulated
+sequencer. Note that the co-simulated view holds hold low until the first clock edge, because
+the RTL sees no falling edge of rst_n at time zero, while the cells hold it high from power-up.
+
+
+Routed sequencer
+----------------
+
+``make flow`` (``benches/flow.tcl``, ``flow/``) places and routes the sequencer with the kit's
+own OpenROAD flow, timed at the slow and fast Liberty corners with a 5% derate. A whole run
+takes about 40 s. The die is 100 um square at 20% utilisation and holds 12 flip-flops, 23 logic
+cells, 3 clock buffers and 22 repair buffers, 18 of them hold delay cells. With a 500 ns period
+the setup slack is about 399 ns at both corners, so hold is the only real constraint. In a
+``signoff sim`` run of 2026-12-23 the worst hold slack was 0.155 ns at the fast corner
+and 0.521 ns at the slow one, with no route violation. The kit's minimal KLayout deck finds no
+width or spacing error in the routed block. It reports only density and coverage rules over the
+whole 100 um cell, which are left to the fill of the top level.
+
+
+Real-number model
+-----------------
+
+``model/olobiquad_model.sv`` updates each integrator's charge once a phase from the unit counts.
+The OTA's finite gain comes from its gain against differential output swing, integrated into the
+input error, and each phase settles linearly with that phase's feedback factor and load up to
+a slew limit. The OTA's input capacitance, its offset and the charge shared when the SAR connects
+are included. The ``model`` testbench characterises the OTA at the corner (gain curve, offset,
+GBW from two loads, input and unit capacitance, slew rate), writes the model's settings, runs a
+short transistor step response of the whole circuit, and fits both step responses over the same
+40 samples with ``meas::response``. With an ideal OTA the model gives the coefficients'
+-3.0230 dB exactly.
+
+Runs of 2026-12-23 (``signoff sim``, extracted OTA, transistor reference at chgtol = 10 fC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1p20V_27C
+     - ss_1p08V_m20C
+     - ss_1p08V_85C
+     - ff_1p32V_m20C
+   * - thd_db
+     - -94.29
+     - -86.15
+     - -69.46
+     - -103.5
+   * - delta_20k_db
+     - -0.016
+     - -0.018
+     - -0.008
+     - -0.102
+   * - gbw_mhz (own load)
+     - 28.34
+     - 25.29
+     - 21.12
+     - 37.59
+   * - slew_v_per_us
+     - 24.27
+     - 17.83
+     - 17.10
+     - 30.68
+   * - gain_rest_db
+     - 60.07
+     - 59.61
+     - 57.73
+     - 61.60
+
+The model's THD is set by the third harmonic, from the symmetric fall of the OTA's gain with
+output swing (even harmonics below -170 dB). It is worst at ss_1p08V_85C, where the gain falls
+from 57.7 dB at rest to 45.5 dB at 0.4 V differential. The plan asked for 60 dB at rest and 50 dB
+at the ends of the swing there, which the OTA misses since the D1 branch currents. THD still
+meets its row by 9.5 dB. No transistor THD run was made. Twenty-five operating points with an AC
+analysis each took 18 s, and one DC sweep for the operating points followed by the AC points
+takes 9 to 15 s. A transistor reference from power-up to 55.5 us cost 504 s at typical, so the
+record was cut to 40 samples after hold (45.5 us). At typical the model-minus-circuit difference
+stays within -0.031 to -0.035 dB from 40 to 60 samples.

@@ -115,23 +115,22 @@ set yrange [-5:5]
 plot "@DATA@" using 1:2 with lines lw 2 notitle, @BAND@ with lines dt 2 title "0.1% band", -@BAND@ with lines dt 2 notitle
 }]
 
-# spectrum of the model's output at 2 khz
-set spectrum [file join $spec model $corner spectrum.txt]
-set text [meas::read_text spectrum $spectrum]
-set rows {}
-foreach line [split [string trim $text] \n] {
-    if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]} continue
-    lappend rows $line
-}
-if {[llength $rows] < 10} {
-    error "$spectrum has fewer than 10 rows"
+# harmonics of the model's output at 2 khz, over the model testbench's record
+set table [meas::read_table [file join $spec model $corner model_tone.txt] {vin vout hold ready}]
+set record [meas::tone_record [dict get $table time] [dict get $table vout] 600e-6 4 2e3 2e6]
+set thd [meas::thd $record 4 25]
+set rows [list "2000 0"]
+set h 2
+foreach amplitude [dict get $thd harmonics] {
+    lappend rows "[expr {$h * 2000}] [expr {20.0 * log10(max($amplitude, 1e-12) / [dict get $thd fundamental])}]"
+    incr h
 }
 write_file [file join $work spectrum.txt] [join $rows \n]\n
-plot thd_spectrum [string map [list @DATA@ [file join $work spectrum.txt]] {
-set title "Model output spectrum, 0.8 Vpp differential at 2 kHz (typical)"
+plot thd_spectrum [string map [list @DATA@ [file join $work spectrum.txt] @THD@ [format %.1f [dict get $thd thd_db]]] {
+set title "Model output harmonics, 0.8 Vpp differential at 2 kHz, THD @THD@ dB (typical)"
 set xlabel "frequency (kHz)"
 set ylabel "level (dBc)"
-set yrange [-160:5]
-set xrange [0:50]
-plot "@DATA@" using ($1 / 1e3):2 with impulses lw 2 notitle
+set yrange [-180:5]
+set xrange [0:52]
+plot "@DATA@" using ($1 / 1e3):(-180):(0):($2 + 180) with vectors nohead lw 3 notitle
 }]

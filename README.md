@@ -82,11 +82,16 @@ budget and each part not built yet are listed in `signoff/pending`.
 the sequencer and the OTA's layout, runs the Tcl unit tests, then `signoff run` on both
 configurations in `signoff/`, then prints the open items of `signoff/pending` and the CPU time
 of each simulation. `make layout` draws the OTA in Magic, `make layout-png` redraws its picture
-and `make crossings` runs the shortest testbenches at the crossings of the ranges.
+and `make crossings` runs the shortest testbenches at the crossings of the ranges. `make logic` runs
+the sequencer's testbench around the real-number model and its reset test in Icarus, `make flow`
+places and routes the sequencer with OpenROAD, and `make seq-check` simulates the synthesised
+sequencer on the kit's cells and compares it with the RTL edge by edge. `make datasheet-plots`
+and `make datasheet-figures` make the datasheet's curves and estimates from the last sign-off run.
 
 The project needs `signoff`, the sign-off tool of this design flow, with ngspice 45 (with its
 Icarus co-simulation library), Icarus Verilog, Yosys and Tcl 8.6 with tcllib, and the IHP SG13G2
-PDK under `$PDK_ROOT`, Magic, Netgen and KLayout. The last line of `signoff run` is
+PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, and OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`. The datasheet's plots need gnuplot. The last line of `signoff run` is
 its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
@@ -96,10 +101,12 @@ is on the pending list.
 |---|---|
 | ip | one SPICE subcircuit a block, and the top |
 | rtl | the reset sequencer |
+| model | the real-number SystemVerilog model of the filter |
+| flow | the sequencer's OpenROAD flow settings and constraints |
 | layout | the Magic script that draws the OTA, and its picture script |
 | design | a design-time configuration for the crossings and device probes, outside sign-off |
 | benches | ngspice testbenches, one for each row of the limits |
 | meas | Tcl measurements that the testbenches run on their waveforms |
 | tests | tcltest suites and their cases |
 | signoff | the sign-off configuration, the limits and the pending list |
-| doc | design review and design notes |
+| doc | datasheet, design review and design notes |
