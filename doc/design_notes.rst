@@ -370,6 +370,115 @@ testbench has been run, so the item stays in the pending list.
 
 
 
+Second pass on the extracted OTA
+   With the extracted OTA the whole-circuit testbenches ran about twice as long, and the
+   clean-clone sign-off run needed 7,106 s of ngspice time, ``function`` alone 1,031 s. The
+   charge tolerance was tried again, bench by bench, against tight references (reltol = 1e-5,
+   chgtol = 1e-17, trtol 1). The runs below are ``signoff sim`` runs at tt_1p20V_27C of
+   2026-12-23 unless a corner is named, while other simulations shared the machine, so their
+   times compare only roughly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench, netlist
+     - Settings
+     - Time (s)
+     - Figure
+   * - response, schematic
+     - reference
+     - 1337
+     - -3.0490 dB at 20 kHz, -0.0155 dB DC
+   * - response, schematic
+     - chgtol = 1 fC
+     - 338
+     - -3.0227 dB, -0.0412 dB
+   * - response, schematic
+     - chgtol = 10 fC
+     - 237
+     - -3.0271 dB, -0.0373 dB
+   * - response, schematic
+     - chgtol = 100 fC
+     - 152
+     - -3.0493 dB, -0.0148 dB
+   * - response, extracted
+     - chgtol = 1 fC (clean-clone run)
+     - 509
+     - -3.024 dB, -0.040 dB
+   * - response, extracted
+     - chgtol = 10 fC
+     - 402
+     - -3.0430 dB, -0.0266 dB
+   * - response, extracted
+     - chgtol = 100 fC
+     - 254
+     - -3.0516 dB, -0.0121 dB
+   * - response at ff_1p32V_m20C, extracted
+     - chgtol = 100 fC
+     - 333
+     - -3.0512 dB, -0.0125 dB (-3.050 dB, -0.022 dB at 1 fC in the clean-clone run)
+   * - model reference at ff_1p32V_m20C, extracted
+     - chgtol = 1 fC, 10 fC, 100 fC
+     - 330, 280, 218
+     - -3.018, -2.944, -3.053 dB at 20 kHz
+   * - supply, schematic
+     - reference
+     - 1445
+     - 210.62 uA
+   * - supply, schematic
+     - chgtol = 1 fC
+     - 165
+     - 210.61 uA
+   * - supply, schematic
+     - chgtol = 100 fC
+     - 80
+     - 210.56 uA
+   * - startup rail 1, extracted
+     - reference
+     - 2453
+     - 4.0032 us
+   * - startup rail 1, extracted
+     - chgtol = 1 fC
+     - 325
+     - 4.0018 us
+   * - startup rail 1, extracted
+     - chgtol = 10 fC
+     - 207
+     - 3.6996 us
+   * - function, schematic
+     - reference
+     - 9207
+     - -0.0305 dB
+   * - function, schematic
+     - chgtol = 10 fC
+     - 787
+     - -0.0310 dB
+   * - function, schematic
+     - chgtol = 100 fC
+     - 530
+     - -0.0307 dB
+   * - function, extracted
+     - chgtol = 10 fC (clean-clone run)
+     - 1031
+     - -0.029 dB
+   * - function, extracted
+     - chgtol = 100 fC
+     - 796
+     - -0.0299 dB
+   * - function, extracted
+     - chgtol = 10 fC, 25 ns step cap
+     - 1104
+     - -0.0288 dB
+
+At 100 fC the response fit lies within 0.001 dB of its reference, where 1 fC read 0.026 dB off,
+and the supply average within 0.06 uA. The dependence is not monotonic. At 10 fC the model's
+reference at ff read 0.1 dB away from both other settings, and the start-up settling time moved
+by 0.30 us, beyond its 0.2 us tolerance, so ``startup`` and ``settling`` keep the sign-off
+options. ``response``, ``supply`` and the model's transistor reference run at 100 fC, and so does
+``function``, whose figure lies 0.0002 dB from its reference on the schematic. Settling stays
+6.4 ns short of its reference, as before.
+
+
 Drawn OTA
 ---------
 
