@@ -42,19 +42,20 @@ feedback is switched-capacitor.
 
 ## Results
 
-Every figure below is from the `.ci/run` sign-off run on a clean clone on 2026-12-23 (verdict
-SIGNOFF OPEN for `signoff/olobiquad.toml`, SIGNOFF PASS for `signoff/olobiquad_ota.toml`). The
+Every figure below is from the `.ci/run` sign-off run on a clean clone on 2026-12-23 on commit
+1693e35 (SIGNOFF PASS for `signoff/olobiquad.toml` and for `signoff/olobiquad_ota.toml`). The
 OTA is simulated from its extracted layout in every testbench. The bias block, the clock
 generator, the switched-capacitor network and the transmission gates are schematic with
-estimated wire loads, and the sequencer's RTL is co-simulated. The worst value over the printed
-cases is given. No figure comes from the model, which is not built yet.
+estimated wire loads, and the sequencer's RTL is co-simulated. THD comes from the real-number
+model with the parameters characterised at each corner. The worst value over the printed cases
+is given. `doc/datasheet.rst` has the full table, the curves, a noise estimate and the area.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m20C | ss_1p08V_85C | ff_1p32V_m20C |
 |---|---|---|---|---|---|
 | settling, 0.1% after the SAR connects (ns) | 200 max (150 stretch) | 56.0 | 73.9 | 82.3 | 54.3 |
-| gain at 20 kHz relative to DC (dB) | -3.0 +- 0.4 | -3.024 | -3.042 | -3.038 | -3.050 |
-| DC gain (dB) | +- 0.1 | -0.040 | -0.013 | -0.027 | -0.022 |
-| function, 10 kHz gain error (dB) | +- 0.2, typical only | -0.029 | | | |
+| gain at 20 kHz relative to DC (dB) | -3.0 +- 0.4 | -3.052 | -3.026 | -3.049 | -3.051 |
+| DC gain (dB) | +- 0.1 | -0.012 | -0.007 | -0.010 | -0.013 |
+| function, 10 kHz gain error (dB) | +- 0.2, typical only | -0.030 | | | |
 | OTA offset sigma, 50 samples (mV) | 2 max (1 stretch), typical only | 0.96 | | | |
 | output common mode under mismatch, mean and three sigma (mV) | +- 10, typical only | -8.5 | | | |
 | differential phase margin, four cases (deg) | 55 min | 63.2 | 66.7 | 65.5 | 60.9 |
@@ -63,18 +64,22 @@ cases is given. No figure comes from the model, which is not built yet.
 | output common mode within 10 mV, either rail (us) | 20 max | 4.00 | 0.51 | 5.07 | 3.59 |
 | virtual grounds from vcmi after hold, either rail (mV) | 10 max | 2.9 | 1.9 | 5.5 | 1.6 |
 | supply current of vdd (uA) | 300 max, typical only | 210.7 | | | |
+| THD, 0.8 Vpp differential at 2 kHz, model (dB) | -60 max | -94.3 | -86.2 | -69.5 | -103.5 |
+| model minus transistors at 20 kHz (dB) | +- 0.2 | 0.001 | -0.016 | -0.012 | 0.007 |
 | sar drive margin to p2 (ns) | 1 min | 4.08 | 5.90 | 6.76 | 2.67 |
 | non-overlap of p1 and p2 (ns) | 2 to 10 | 4.09 | 5.95 | 6.80 | 2.67 |
 | p1d, p2d after p1, p2 (ns) | 1 min | 3.01 | 4.38 | 5.09 | 1.93 |
 
-The drawn OTA passes DRC and LVS and holds its differential phase margin on its own
-configuration (the same figures). Its area is 16185 um2 before the follower compensation and the
-third load units were added (`doc/design_notes.rst`). The offset sigma of the extracted OTA is
-lower than the schematic's 1.34 mV at the same seeds, because every extracted finger draws its
-own mismatch, so the schematic's figure stands as the design figure and the 1 mV stretch goal
-stays listed. THD and the model's agreement with the transistors wait for the real-number model,
-and the sequencer's testbench, reset test and flow are not built. These items, the run-time
-budget and each part not built yet are listed in `signoff/pending`.
+The sequencer's testbench around the model found no failure and its reset test no unknown
+output. Routed by OpenROAD, the sequencer has 398.6 ns of setup slack and 0.155 ns of hold slack
+at the slow and fast corners with a 5% derate, and no route violation. The drawn OTA passes DRC
+and LVS, holds its differential phase margin on its own configuration, and covers 23,217 um2. The
+offset sigma of the extracted OTA is lower than the schematic's 1.34 mV at the same seeds,
+because every extracted finger draws its own mismatch, so the schematic's figure stands as the
+design figure and the 1 mV stretch goal stays listed. The four planted faults (an output short
+with swapped enables, a quad well tied to vdd, a cascode bias diode drawn too long and a hold
+count one short) are each caught. The run needed more ngspice time than its budget, and this and
+the other open items are listed in `signoff/pending`.
 
 ## Use
 
