@@ -320,7 +320,7 @@ Settling figures of merit
 The figures of merit of the review of slew-rate enhancement techniques (section 2.3, equations
 30 to 32) are given for OTA2 in the SAR phase at typical, with its equivalent load
 C_LE = C3 + beta C1 (section 2.1, equation 1). C3 holds the 2 pF SAR capacitor, the OTA's own
-output capacitance with its load units and Cfb. C1 is the OTA's input capacitance (0.52 pF per
+output capacitance with its load units and Cfb. C1 is the OTA's input capacitance (0.50 pF per
 side), with beta = 0.84 from CI2. The static current is the OTA's own, the mean over the 50 offset
 samples, at 1.2 V. The step V_id is taken as the 0.8 V differential full scale at which the SAR
 capacitors are held, and t_S is the settling row's figure. Each is from ``make
