@@ -14,7 +14,17 @@ vpren pren 0 0.8
 + v(xdut.xota2.ap) v(xdut.xota2.an) v(xdut.xota2.bp) v(xdut.xota2.bn)
 .tran 5n 51.6u 50.9u uic
 .control
+* the 51 us before the window only bring the filter to its state there, for which a charge
+* tolerance of 1 pc serves (the held output within 0.32 mv of the tight reference's). the
+* settling time is set by the tolerances inside the window, so the last 0.4 us, from 55 ns
+* before the sar connects, run at those of the tight reference, trtol back at 1
+* (design notes, the settling window). delete all drops the stop, or resume would stop at once
+option chgtol=1e-12
+stop when time > 51.2u
 run
+delete all
+option reltol=1e-5 chgtol=1e-17 trtol=1
+resume
 let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2
 let p1 = v(xdut.p1)
