@@ -52,7 +52,9 @@ run that covers the case; a run that has not been made yet is marked as pending 
      - cmfb is an OTA port. The loop and offset benches give it, and the virtual grounds, a DC
        path that reproduces the refreshed charge and holds the inputs at vcmi.
      - ``offset`` reads below 0.1 mV with no mismatch at every corner; a 2 mV VT shift on one
-       input device read back as 1.00 mV in a hand run on the first sizes, not repeated since
+       input device read back as 1.00 mV in a hand run on the first sizes, not repeated since.
+       ``make r5-check`` compares ``loop_dm``'s operating points with a clocked ``startup`` run;
+       it misses the 1 mV (pending)
    * - R6
      - Hold left the OTA input common mode unset, and start-up from the supply rail took 37 us.
      - blocker

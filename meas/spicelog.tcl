@@ -1,9 +1,7 @@
 namespace eval meas {}
 
-# figures echoed by a batch run as "case NAME" followed by "figure = value"
-# lines. every case must print every figure exactly once, and any error line
-# voids the run
-proc meas::log_cases {text cases names} {
+# a batch run's log is void when any line reports an error or an aborted analysis
+proc meas::log_errors {text} {
     set pattern {(?i)error|abort|singular|too small|no convergence|iteration limit|source stepping failed}
     set number 0
 
@@ -17,6 +15,13 @@ proc meas::log_cases {text cases names} {
             return -code error "simulation log line $number: [string trim $line]"
         }
     }
+}
+
+# figures echoed by a batch run as "case NAME" followed by "figure = value"
+# lines. every case must print every figure exactly once, and any error line
+# voids the run
+proc meas::log_cases {text cases names} {
+    log_errors $text
 
     set result [dict create]
     set current ""
@@ -51,6 +56,31 @@ proc meas::log_cases {text cases names} {
             if {![dict exists $result $name $figure]} {
                 return -code error "simulation log has no $figure in case $name"
             }
+        }
+    }
+    return $result
+}
+
+# figures echoed once each as "name = value", outside any case. any error line
+# voids the run
+proc meas::log_values {text names} {
+    log_errors $text
+
+    set result [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value] && $name in $names} {
+            if {[dict exists $result $name]} {
+                return -code error "simulation log line $number prints $name a second time"
+            }
+            number $name $value
+            dict set result $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $result $name]} {
+            return -code error "simulation log has no $name"
         }
     }
     return $result

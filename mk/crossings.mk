@@ -18,3 +18,14 @@ crossings: seq
 	        > build/crossings/margins_$$corner.log 2>&1 || status=1; \
 	    cat build/crossings/margins_$$corner.log; \
 	done; exit $$status
+
+# the design review's R5 cross-check: loop_dm's operating points against a clocked
+# start-up run at $(CORNER), on the filter configuration; fails over 1 mV
+R5_RUN := build/r5/run
+
+.PHONY: r5-check
+
+r5-check: seq layout
+	rm -rf build/r5
+	$(SIGNOFF) sim $(CONFIG) loop_dm startup --corner $(CORNER) -j 2 --out $(R5_RUN)
+	tclsh scripts/r5_check.tcl $(R5_RUN)/spec/loop_dm/$(CORNER) $(R5_RUN)/spec/startup/$(CORNER)_rail_0

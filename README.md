@@ -86,8 +86,9 @@ the other open items are listed in `signoff/pending`.
 `make sim` runs the whole circuit at the typical corner and prints its figures. `make test` builds
 the sequencer and the OTA's layout, runs the Tcl unit tests, then `signoff run` on both
 configurations in `signoff/`, then prints the open items of `signoff/pending` and the CPU time
-of each simulation. `make layout` draws the OTA in Magic, `make layout-png` redraws its picture
-and `make crossings` runs the shortest testbenches at the crossings of the ranges. `make logic` runs
+of each simulation. `make layout` draws the OTA in Magic, `make layout-png` redraws its picture,
+`make crossings` runs the shortest testbenches at the crossings of the ranges and `make r5-check`
+the design review's cross-check of the loop testbenches' operating points. `make logic` runs
 the sequencer's testbench around the real-number model and its reset test in Icarus, `make flow`
 places and routes the sequencer with OpenROAD, and `make seq-check` simulates the synthesised
 sequencer on the kit's cells and compares it with the RTL edge by edge. `make datasheet-plots`
