@@ -478,6 +478,111 @@ options. ``response``, ``supply`` and the model's transistor reference run at 10
 ``function``, whose figure lies 0.0002 dB from its reference on the schematic. Settling stays
 6.4 ns short of its reference, as before.
 
+The settling window
+   Settling was the one testbench still far from its tight reference, and at the sign-off
+   options its four corners on the extracted OTA took 1,621 s in the runs below, where the
+   second clean-clone run needed 8,295 s in all.
+   ngspice 45 keeps option changes made between ``stop`` and ``resume`` in one transient run,
+   so the deck now runs to 51.2 us (55 ns before the SAR connects) at chgtol = 1 pC, then
+   ``delete all``, ``option reltol=1e-5 chgtol=1e-17 trtol=1`` and ``resume`` for the last
+   0.4 us. The window is computed at the reference's own tolerances, and trtol goes back to
+   the 1 that the co-simulated sequencer imposes in the reference, in place of the
+   ``xtrtol = 7`` of the sign-off options. The runs below are ``signoff sim`` runs of
+   2026-12-23 (one corner each, while three to eight other runs shared the machine, so times
+   compare only roughly). The reference runs the whole deck at reltol = 1e-5, chgtol = 1e-17
+   and trtol 1. The earlier schematic reference of 67.75 ns is not comparable: the sign-off
+   options read 61.37 ns on the schematic then and 68.54 ns now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist, corner
+     - Settings
+     - Time (s)
+     - Settling (ns)
+   * - schematic, typical
+     - reference
+     - 2373
+     - 73.92
+   * - schematic, typical
+     - sign-off options (the deck before this change)
+     - 246
+     - 68.54
+   * - schematic, typical
+     - window from 50.85 us at the reference's reltol and chgtol, trtol 7; before it 100 fC
+     - 130
+     - 71.82
+   * - schematic, typical
+     - the same, before it 1 fC
+     - 258
+     - 71.98
+   * - schematic, typical
+     - window from 50.85 us with trtol 1, before it 100 fC
+     - 156
+     - 73.68
+   * - schematic, typical
+     - chosen: window from 51.2 us with trtol 1, before it 1 pC
+     - 136
+     - 73.63
+   * - extracted, typical
+     - reference
+     - 3944
+     - 64.97
+   * - extracted, typical
+     - sign-off options
+     - 405
+     - 56.03
+   * - extracted, typical
+     - window from 50.85 us, trtol 7, before it 100 fC
+     - 206
+     - 62.81
+   * - extracted, typical
+     - window from 50.85 us, trtol 1, before it 100 fC
+     - 356
+     - 65.04
+   * - extracted, typical
+     - window from 51.2 us, trtol 1, before it 100 fC
+     - 259
+     - 64.95
+   * - extracted, typical
+     - the same with chgtol = 1 fC in the window
+     - 245
+     - 65.08
+   * - extracted, typical
+     - the same with reltol = 3e-3 before the window
+     - 240
+     - 65.06
+   * - extracted, typical
+     - chosen
+     - 216
+     - 65.05
+   * - extracted, ss_1p08V_m20C
+     - sign-off options, chosen
+     - 414, 199
+     - 73.88, 80.07
+   * - extracted, ss_1p08V_85C
+     - sign-off options, chosen, reference
+     - 402, 213, 4146
+     - 82.27, 87.31, 87.32
+   * - extracted, ff_1p32V_m20C
+     - sign-off options, chosen, reference
+     - 400, 213, 4607
+     - 54.33, 49.85, 49.89
+
+The settling time is set by the tolerances inside the window: the state that the first 51 us
+hand over moves it by less than 0.2 ns (1 fC, 100 fC, 1 pC or reltol = 3e-3 before the window),
+while trtol 7 in the window read 2.1 ns short of the reference and the sign-off options 5.4 ns
+(schematic) and 8.9 ns (extracted) short. The chosen deck reads within 0.3 ns of its
+reference wherever one was run (0.29 ns on the schematic, 0.08, 0.01 and 0.05 ns extracted at
+typical, ss_1p08V_85C and ff_1p32V_m20C), where the sign-off options were 4.4 to 8.9 ns away,
+so the case of the tight references is closed. The 1 pC before the window moves the held
+output, the level that the filter has reached, by 0.06, 0.32 and 0.08 mV from the reference's
+(the sign-off options 0.02, 0.12 and 0.03 mV), at most 0.08% of it. The held-minus-final
+difference and the least drops of the output stack stay within 0.001 mV and 0.5 mV of the
+reference's.
+Over the four corners the deck took 841 s against 1,621 s. The settling row keeps 113 ns of
+margin at its worst corner.
+
 
 Drawn OTA
 ---------
@@ -598,6 +703,48 @@ so the schematic's figure is kept as the design figure. The output common mode u
 crossings with 1.08 V, because the static error of the vbcm replica grows there (10.2 mV at
 ff_1p08V_85C in ``ota_gain``). The row is held at typical only, as the mismatch run is, and this
 case stands in the pending list.
+
+The R5 cross-check on the present netlist
+   ``make r5-check`` (``scripts/r5_check.tcl``) runs ``loop_dm`` and ``startup`` at typical on the
+   extracted OTA and compares the common modes that the loop testbench's DC paths set with the
+   clocked run, 2 ns before the last falling edge of p1 and of p2 (36 us after power-up, 20
+   cycles after hold). The review asks for agreement within 1 mV. The run of 2026-12-23 read,
+   clocked minus loop testbench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - End of p1 (mV)
+     - End of p2 (mV)
+     - Change over the last cycle (mV)
+   * - integrator 1 virtual ground
+     - -0.09
+     - -0.06
+     - 0.0003
+   * - integrator 1 output
+     - -1.87
+     - -1.49
+     - 0.001
+   * - integrator 2 virtual ground
+     - +2.01
+     - +2.89
+     - +0.07
+   * - integrator 2 output (filter output)
+     - -2.46
+     - -1.54
+     - 0.001
+
+The loop testbench ties each virtual ground to vcmi and sets each output's common mode with a
+continuous copy of the CMFB, while the clocked circuit's switched-capacitor CMFB leaves the
+outputs 1.5 to 2.5 mV lower. Integrator 2's virtual ground was still rising at 36 us, by 0.155 mV
+a cycle at 28.5 us and 0.07 mV at 35.5 us (its phase-end samples in the same run), about 5% less
+each cycle, so it heads for about 3.4 mV above vcmi. The first cross-check, made before the D1
+branch currents, read within 1.2 mV except the filter output in p1 (3.6 mV low). To see whether
+the difference matters, a copy of ``loop_dm`` with its DC paths moved by these amounts (each
+output 2 mV lower, integrator 2's virtual grounds 3 mV above vcmi, a hand run of the same day)
+read pm_dm within 0.012 degrees of the unmoved deck in every case. The 1 mV aim is missed, so the
+case stays in the pending list with these figures.
 
 
 
