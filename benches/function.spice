@@ -14,7 +14,15 @@ vpren pren 0 0.6
 .options chgtol=1e-13
 .tran 5n 216u uic
 .control
+* the 110 us before ready only bring the filter to its state there, at a charge tolerance of
+* 1 pc; the gain is fitted after ready, at 100 fc (design notes, the settling window).
+* delete all drops the stop, or resume would stop at once
+option chgtol=1e-12
+stop when time > 110u
 run
+delete all
+option chgtol=1e-13
+resume
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let p1 = v(xdut.p1)

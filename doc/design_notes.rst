@@ -583,6 +583,14 @@ reference's.
 Over the four corners the deck took 841 s against 1,621 s. The settling row keeps 113 ns of
 margin at its worst corner.
 
+``function`` took 878.5 s in the clean-clone run on commit 439fbfe, 21.5 s under the 900 s
+that a run may take, so it now runs its first 110 us, up to 3 us before ready, at chgtol = 1 pC
+in the same way, and the 100 us after ready in which the tone is fitted at its 100 fC as before.
+In ``signoff sim`` runs of 2026-12-23 at typical the gain error read -0.030695 dB on the
+schematic in 357 s, 0.0002 dB from its reference's -0.0305 dB (100 fC: -0.0307 dB in 530 s),
+and -0.02994 dB on the extracted OTA in 619 s, against -0.029911 dB at 100 fC in that
+clean-clone run.
+
 
 Drawn OTA
 ---------
