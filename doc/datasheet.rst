@@ -105,8 +105,9 @@ Operating conditions
 Results
 -------
 
-Every figure below is from the clean-clone ``.ci/run`` sign-off run of 2026-12-23 on commit 1693e35 (SIGNOFF PASS for both configurations). The OTA is simulated from its extracted layout in every
-transistor testbench. The bias block, the clock generator, the switched-capacitor network and the
+Every figure below is from the clean-clone ``.ci/run`` sign-off run of 2026-12-24 on commit
+98fe985 (SIGNOFF PASS for both configurations). The OTA is simulated from its extracted layout in
+every transistor testbench. The bias block, the clock generator, the switched-capacitor network and the
 transmission gates are schematic with estimated wire loads, and the sequencer's RTL is
 co-simulated. Min and max are over the four corners tt_1p20V_27C, ss_1p08V_m20C, ss_1p08V_85C
 and ff_1p32V_m20C, and typ is tt_1p20V_27C. The source column says whether a figure comes from
@@ -144,9 +145,9 @@ the model or from transistors with the extracted OTA.
      - +- 0.2, typical only
      - extracted
    * - Settling to 0.1% after the SAR connects
-     - 54.3
-     - 56.0
-     - 82.3
+     - 49.8
+     - 65.0
+     - 87.3
      - ns
      - 200 max (150 stretch)
      - extracted
@@ -345,7 +346,7 @@ datasheet-figures`` on the run named above.
      - 15.2
      - V/us
    * - t_S, 0.1%
-     - 56.0
+     - 65.0
      - ns
    * - FOMS
      - 0.80
@@ -354,8 +355,8 @@ datasheet-figures`` on the run named above.
      - 0.84
      - V/us pF/uW
    * - FOM
-     - 0.98
+     - 0.85
      - pF/(mW ns)
    * - FOM*
-     - 0.94
+     - 0.81
      - 

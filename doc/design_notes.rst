@@ -591,6 +591,14 @@ schematic in 357 s, 0.0002 dB from its reference's -0.0305 dB (100 fC: -0.0307 d
 and -0.02994 dB on the extracted OTA in 619 s, against -0.029911 dB at 100 fC in that
 clean-clone run.
 
+The clean-clone ``.ci/run`` on commit 98fe985 (2026-12-24, empty HOME, 23 min 51 s on 8 cores,
+SIGNOFF PASS for both configurations) needed 7,370 s of ngspice time in ``make test``
+(``make times``): 7,308.5 s the filter's configuration, of which 807.6 s are planted-fault runs
+and 834.6 s the model testbench, and 61.6 s the OTA's. The longest run was ``function`` at
+658.5 s; ``settling`` took 193 to 197 s a corner. Without the model testbench and its fault the
+run needed 5,783 s. Its settling figures are 65.0, 80.1, 87.3 and 49.8 ns at tt_1p20V_27C,
+ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C, the same as the ``signoff sim`` runs above.
+
 
 Drawn OTA
 ---------

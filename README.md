@@ -42,8 +42,8 @@ feedback is switched-capacitor.
 
 ## Results
 
-Every figure below is from the `.ci/run` sign-off run on a clean clone on 2026-12-23 on commit
-1693e35 (SIGNOFF PASS for `signoff/olobiquad.toml` and for `signoff/olobiquad_ota.toml`). The
+Every figure below is from the `.ci/run` sign-off run on a clean clone on 2026-12-24 on commit
+98fe985 (SIGNOFF PASS for `signoff/olobiquad.toml` and for `signoff/olobiquad_ota.toml`). The
 OTA is simulated from its extracted layout in every testbench. The bias block, the clock
 generator, the switched-capacitor network and the transmission gates are schematic with
 estimated wire loads, and the sequencer's RTL is co-simulated. THD comes from the real-number
@@ -52,7 +52,7 @@ is given. `doc/datasheet.rst` has the full table, the curves, a noise estimate a
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m20C | ss_1p08V_85C | ff_1p32V_m20C |
 |---|---|---|---|---|---|
-| settling, 0.1% after the SAR connects (ns) | 200 max (150 stretch) | 56.0 | 73.9 | 82.3 | 54.3 |
+| settling, 0.1% after the SAR connects (ns) | 200 max (150 stretch) | 65.0 | 80.1 | 87.3 | 49.8 |
 | gain at 20 kHz relative to DC (dB) | -3.0 +- 0.4 | -3.052 | -3.026 | -3.049 | -3.051 |
 | DC gain (dB) | +- 0.1 | -0.012 | -0.007 | -0.010 | -0.013 |
 | function, 10 kHz gain error (dB) | +- 0.2, typical only | -0.030 | | | |
@@ -78,8 +78,8 @@ offset sigma of the extracted OTA is lower than the schematic's 1.34 mV at the s
 because every extracted finger draws its own mismatch, so the schematic's figure stands as the
 design figure and the 1 mV stretch goal stays listed. The four planted faults (an output short
 with swapped enables, a quad well tied to vdd, a cascode bias diode drawn too long and a hold
-count one short) are each caught. The run needed more ngspice time than its budget, and this and
-the other open items are listed in `signoff/pending`.
+count one short) are each caught. The run needed 7,370 s of ngspice time against a budget of
+8,000 s, and no simulation took more than 659 s. The open items are listed in `signoff/pending`.
 
 ## Use
 
