@@ -178,29 +178,6 @@ test log-1.6 {figure that is not a number fails} -body {
     meas::log_cases [string map {"pm_deg = 48.2" "pm_deg = nan"} $good] {side1 side2} $names
 } -returnCodes error -match glob -result {pm_deg of case side2 is not a finite number*}
 
-# operating points as loop_dm echoes them before its cases
-set points "Circuit: loop_dm\nvcmi_i1p1 = 0.388231\nout_cm_i1p1 = 0.597685\nout_cm_i1p2 = 0.5977\ncase i1p1\npm_deg = 63.2\n"
-
-test log-2.1 {values printed once each, in any order} -body {
-    meas::log_values $points {out_cm_i1p2 vcmi_i1p1}
-} -result {vcmi_i1p1 0.388231 out_cm_i1p2 0.5977}
-
-test log-2.2 {a value printed twice fails} -body {
-    meas::log_values "$points\nvcmi_i1p1 = 0.4\n" {vcmi_i1p1}
-} -returnCodes error -result {simulation log line 8 prints vcmi_i1p1 a second time}
-
-test log-2.3 {a missing value fails} -body {
-    meas::log_values $points {vcmi_i1p1 out_cm_i2p1}
-} -returnCodes error -result {simulation log has no out_cm_i2p1}
-
-test log-2.4 {a value that is not a number fails} -body {
-    meas::log_values [string map {0.5977 garbled} $points] {out_cm_i1p2}
-} -returnCodes error -match glob -result {out_cm_i1p2 is not a finite number*}
-
-test log-2.5 {an error line fails} -body {
-    meas::log_values "$points\nError: no such vector foo\n" {vcmi_i1p1}
-} -returnCodes error -match glob -result {*line 8: Error: no such vector foo}
-
 test log-1.7 {figure printed twice in a case fails} -body {
     meas::log_cases "$good\npm_deg = 50\n" {side1 side2} $names
 } -returnCodes error -result {simulation log prints pm_deg twice in case side2}
@@ -225,5 +202,28 @@ test fvf-log-source-stepping {an operating point found by source stepping after 
 test fvf-log-gmin-only {gmin stepping failed with no completed source stepping voids the run} -body {
     meas::log_cases "Warning: Dynamic gmin stepping failed\n$good" {side1 side2} {pm_deg}
 } -returnCodes error -match glob -result {*gmin stepping failed*}
+
+# operating points as loop_dm echoes them before its cases
+set points "Circuit: loop_dm\nvcmi_i1p1 = 0.388231\nout_cm_i1p1 = 0.597685\nout_cm_i1p2 = 0.5977\ncase i1p1\npm_deg = 63.2\n"
+
+test log-2.1 {values printed once each, in any order} -body {
+    meas::log_values $points {out_cm_i1p2 vcmi_i1p1}
+} -result {vcmi_i1p1 0.388231 out_cm_i1p2 0.5977}
+
+test log-2.2 {a value printed twice fails} -body {
+    meas::log_values "$points\nvcmi_i1p1 = 0.4\n" {vcmi_i1p1}
+} -returnCodes error -result {simulation log line 8 prints vcmi_i1p1 a second time}
+
+test log-2.3 {a missing value fails} -body {
+    meas::log_values $points {vcmi_i1p1 out_cm_i2p1}
+} -returnCodes error -result {simulation log has no out_cm_i2p1}
+
+test log-2.4 {a value that is not a number fails} -body {
+    meas::log_values [string map {0.5977 garbled} $points] {out_cm_i1p2}
+} -returnCodes error -match glob -result {out_cm_i1p2 is not a finite number*}
+
+test log-2.5 {an error line fails} -body {
+    meas::log_values "$points\nError: no such vector foo\n" {vcmi_i1p1}
+} -returnCodes error -match glob -result {*line 8: Error: no such vector foo}
 
 cleanupTests
