@@ -9,6 +9,7 @@ include mk/crossings.mk
 include mk/layout.mk
 include mk/datasheet.mk
 include mk/logic.mk
+include mk/compare.mk
 
 .PHONY: all sim $(addprefix sim-,$(WHOLE)) test unit signoff pending times clean
 

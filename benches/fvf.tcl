@@ -8,7 +8,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     }
 }
 set dir $env(SIGNOFF_DIR)
-set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
 
 # shunt gates of the simulated netlist onto their own nets, sized as in the schematic
 set loops {{y1 x1 s1} {y2 x2 s2}}
@@ -33,13 +32,7 @@ set channel [open [file join $dir fvf_cells.spice] w]
 puts $channel [dict get $split text]
 close $channel
 
-set channel [open [file join $dir .spiceinit] w]
-puts $channel "set num_threads=1"
-puts $channel "set ng_nomodcheck"
-foreach name {psp103 psp103_nqs r3_cmc mosvar} {
-    puts $channel "osdi [file join $osdi $name.osdi]"
-}
-close $channel
+meas::write_spiceinit $dir $env(PDK_ROOT)
 
 set deck {olobiquad fvf: loop gain of each flipped voltage follower, tian probe between y and the shunt gate
 .include @HEADER@
@@ -51,9 +44,13 @@ set deck {olobiquad fvf: loop gain of each flipped voltage follower, tian probe 
 * the 1 gh inductors are dc paths that open over the sweep, and the inputs are held at ac ground
 .subckt fvf_case vdd vss probe1=0 probe2=0
 vcm vcm vss 0.6
+* the 1 meg returns to a copy of the bias block's input diode fed with its own 10 ua, so it
+* carries no current at the operating point. keep the copy the size of xmin in olobiquad_bias
 iib vdd ibias 10u
-rib vdd ibias 1meg
+rib ibias ibias_return 1meg
 cib vdd ibias 1p
+iret vdd ibias_return 10u
+xmret ibias_return ibias_return vss vss sg13_lv_nmos w=4u l=10u ng=2 as=0 ad=0 ps=0 pd=0
 xbias ibias vbn vbnc vbpc vbp vbcm vcmi vdd vss olobiquad_bias
 xdut inp inn outp outn cmfb vcm vbn vbnc vbpc vbp vbcm vdd vss vss vdd vdd vss y1 s1 y2 s2 olobiquad_ota
 

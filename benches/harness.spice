@@ -3,11 +3,18 @@ vdda vdd 0 pwl(0 0 {t_ramp} {vdd})
 vddd vdd_dig 0 pwl(0 0 {t_ramp} {vdd})
 vbench vbench 0 pwl(0 0 {t_ramp} {vdd})
 
-* chip reference and outside bias source
+* chip reference
 vref vref 0 0.6
 rvcm vref vcm 100
-ibias vbench ibias 10u
-ribias vbench ibias 1meg
+
+* outside bias source, 10 ua behind 1 meg, read by vibias
+* the 1 meg returns to a copy of the bias block's input diode fed with its own 10 ua, so it
+* carries no current at the operating point. keep the copy the size of xmin in olobiquad_bias
+ibias vbench ibias_source 10u
+ribias ibias_source ibias_return 1meg
+iret vbench ibias_return 10u
+xmret ibias_return ibias_return 0 0 sg13_lv_nmos w=4u l=10u ng=2 as=0 ad=0 ps=0 pd=0
+vibias ibias_source ibias 0
 cibias ibias 0 1p
 
 * clock and reset through their drivers' impedance

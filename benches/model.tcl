@@ -19,6 +19,7 @@ set top [file join $root ip olobiquad.spice]
 # clock edge near 25.25 us, so the step lands in p2 after the fifth sample and
 # the record holds 40 samples from the release.
 set t_rst 600e-9
+set t_quiet 25e-6
 set t_step 27.6e-6
 set t_end 45.5e-6
 set level 0.1
@@ -69,10 +70,11 @@ proc ngspice {name cases figures} {
 
 cd $dir
 
-# unit counts and unit size of the drawn arrays
+# unit counts and unit size of the drawn arrays, and the ota's own output load
 if {[catch {
     set counts [meas::unit_counts $top]
     set size [meas::unit_size $top]
+    set own_loads [meas::output_loads [meas::read_text netlist $env(SIGNOFF_NETLIST)] olobiquad_ota {outp outn} {vss vdd}]
 } message]} {
     fail $message
 }
@@ -151,6 +153,23 @@ set gain_log [ngspice ota_gain $cases {vod vin_mv gain_db}]
 
 # gain on the single-pole slope with and without an extra load, input and unit capacitance
 set unit [format "w=%.6gu l=%.6gu" [expr {[dict get $size w] * 1e6}] [expr {[dict get $size l] * 1e6}]]
+set own_cards {}
+set own_meas {}
+dict for {output caps} $own_loads {
+    if {[llength $caps] == 0} {
+        append own_meas "let own_${output}_ff = 0\n"
+    } else {
+        append own_cards "vown$output own$output 0 dc 0 ac 1\n"
+        set index 0
+        foreach cap $caps {
+            append own_cards [format "xown%s_%d own%s 0 cap_cmim w=%.6gu l=%.6gu\n" $output $index $output \
+                [expr {[lindex $cap 0] * 1e6}] [expr {[lindex $cap 1] * 1e6}]]
+            incr index
+        }
+        append own_meas "let own_${output}_ff = mag(i(vown$output))/w*1e15\n"
+    }
+    append own_meas "echo \"own_${output}_ff = \$&own_${output}_ff\"\n"
+}
 deck ota_ac [string map [list @EXTRA@ $extra @PROBE@ $probe @UNIT@ $unit] "olobiquad model: ota gain at @PROBE@ hz with and without @EXTRA@ f of extra load
 .include @HEADER@
 .include @CELLS@
@@ -167,10 +186,10 @@ vss vss 0 0
 xown vdd vss ac_case
 xload vdd vss ac_case cext=@EXTRA@
 
-* one unit of the capacitor arrays
+* one unit of the capacitor arrays, and the ota's own load capacitors of each output
 vunit unit 0 dc 0 ac 1
 xunit unit 0 cap_cmim @UNIT@
-
+$own_cards
 .control
 set noaskquit
 op
@@ -185,11 +204,11 @@ echo \"gain_own = \$&gain_own\"
 echo \"gain_loaded = \$&gain_loaded\"
 echo \"cin_ota_ff = \$&cin_ota_ff\"
 echo \"unit_ff = \$&unit_ff\"
-rusage time
+${own_meas}rusage time
 .endc
 .end
 "]
-set ac_log [dict get [ngspice ota_ac ac {gain_own gain_loaded cin_ota_ff unit_ff}] ac]
+set ac_log [dict get [ngspice ota_ac ac {gain_own gain_loaded cin_ota_ff unit_ff own_outp_ff own_outn_ff}] ac]
 
 # full-scale output steps both ways in a unity-gain capacitive loop
 deck ota_slew [string map [list @FEEDBACK@ $feedback] "olobiquad model: ota slew rate, 0.8 v differential output steps both ways
@@ -256,10 +275,13 @@ if {[catch {
     set cout [dict get $drive cout]
     set cin_ota [expr {[dict get $ac_log cin_ota_ff] * 1e-15}]
 
-    # slew current from the slower edge and the test's output load
-    set slew [meas::worst [list [dict get $slew_log rise_v_per_us] [dict get $slew_log fall_v_per_us]] min]
+    # slew current a side from the slower edge and the test's load of a side
+    set rise [dict get $slew_log rise_v_per_us]
+    set fall [dict get $slew_log fall_v_per_us]
+    set slew [meas::worst [list $rise $fall] min]
     set shunt [expr {$feedback + $cin_ota}]
     set load [expr {$cout + $feedback * $shunt / ($feedback + $shunt)}]
+    set side [meas::side_current [expr {$rise * 1e6}] [expr {$fall * 1e6}] $load]
 
     set settings [dict merge $counts [dict create \
         phase_ns 240 \
@@ -267,7 +289,7 @@ if {[catch {
         gm_us [expr {[dict get $drive gm] * 1e6}] \
         cout_ff [expr {$cout * 1e15}] \
         cin_ota_ff [dict get $ac_log cin_ota_ff] \
-        slew_ua [expr {$slew * 1e6 * $load * 1e6}] \
+        slew_ua [expr {$side * 1e6}] \
         offset_mv [dict get $rest vin_mv]]]
     set channel [open model.params w]
     puts -nonewline $channel [meas::model_settings $settings $gain]
@@ -277,7 +299,7 @@ if {[catch {
 }
 
 # transistor reference: whole circuit, step in p2 after the fifth sample from the release of hold
-deck response [string map [list @T_RST@ $t_rst @T_STEP@ $t_step @T_END@ $t_end \
+deck response [string map [list @T_RST@ $t_rst @T_QUIET@ $t_quiet @T_STEP@ $t_step @T_END@ $t_end \
         @LOW@ [expr {0.6 - $level / 2.0}] @HIGH@ [expr {0.6 + $level / 2.0}]] {olobiquad model: transistor step response after hold, sampled at the end of p1
 .include @HEADER@
 .include @CELLS@
@@ -296,7 +318,15 @@ vpren pren 0 0.6
 .options chgtol=1e-13
 .tran 5n @T_END@ uic
 .control
+* the run up to just before the release of hold only brings the filter to its reset state,
+* for which 1 pc serves (design notes, cost of the model testbench). delete all drops the
+* stop, or resume would stop at once
+option chgtol=1e-12
+stop when time > @T_QUIET@
 run
+delete all
+option chgtol=1e-13
+resume
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let p1 = v(xdut.p1)
@@ -318,6 +348,9 @@ if {[catch {
     set table [meas::read_table response.txt {vout vin p1 hold}]
     dict with table {}
     set release [lindex [meas::edges $time $hold [meas::logic_level] fall] 0]
+    if {$release <= $t_quiet} {
+        error "hold fell at $release s, inside the run at 1 pC that ends at $t_quiet s"
+    }
     set ends [meas::after_time [meas::phase_ends $time $p1] $release]
     set circuit [dict create t $ends u [meas::sample $time $vin $ends] y [meas::sample $time $vout $ends]]
 } message]} {
@@ -388,5 +421,7 @@ meas::figure model_dc_gain_db [dict get $fit(model) dc_gain_db]
 meas::figure circuit_dc_gain_db [dict get $fit(circuit) dc_gain_db]
 meas::figure gbw_mhz [expr {[dict get $drive gbw] * 1e-6}]
 meas::figure slew_v_per_us $slew
+meas::figure slew_side_ua [expr {$side * 1e6}]
+meas::figure own_load_ff [expr {([dict get $ac_log own_outp_ff] + [dict get $ac_log own_outn_ff]) / 2.0}]
 meas::figure gain_rest_db [dict get $rest gain_db]
 meas::figure offset_uv [expr {[dict get $rest vin_mv] * 1e3}]

@@ -10,9 +10,13 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm0 0 0.6
 rcm vcm0 vcm 1k
+* the 1 meg returns to a copy of the bias block's input diode fed with its own 10 ua, so it
+* carries no current at the operating point. keep the copy the size of xmin in olobiquad_bias
 iib vdd ibias 10u
-rib vdd ibias 1meg
+rib ibias ibias_return 1meg
 cib vdd ibias 1p
+iret vdd ibias_return 10u
+xmret ibias_return ibias_return vss vss sg13_lv_nmos w=4u l=10u ng=2 as=0 ad=0 ps=0 pd=0
 xbias ibias vbn vbnc vbpc vbp vbcm vcmi vdd vss olobiquad_bias
 
 * phase 1 held

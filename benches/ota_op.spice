@@ -7,7 +7,7 @@ vss vss 0 0
 vcm vcm0 0 0.6
 rcm vcm0 vcm 1k
 iib vbench ibias 10u
-rib vbench ibias 1meg
+rib ibias ibias_return 1meg
 cib vbench ibias 1p
 xbias ibias vbn vbnc vbpc vbp vbcm vcmi vdd_bias vss olobiquad_bias
 
@@ -25,3 +25,9 @@ rinn finn inn 10k
 * cmfb at the charge that the refresh leaves on the sense capacitors
 ecm fcm 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(vbcm)'
 rcmfb fcm cmfb 10k
+
+* the 1 meg returns to a copy of the bias block's input diode fed with its own 10 ua, so it
+* carries no current at the operating point. keep the copy the size of xmin in olobiquad_bias.
+* it comes last, so the mismatch samples draw the same values for the bias block and the ota
+iret vbench ibias_return 10u
+xmret ibias_return ibias_return vss vss sg13_lv_nmos w=4u l=10u ng=2 as=0 ad=0 ps=0 pd=0

@@ -4,7 +4,7 @@ olobiquad response: step between two levels after hold, sampled at the end of p1
 .param t_ramp=200n t_rst=600n t_step=35.1u
 .include $ROOT/benches/harness.spice
 
-* -0.2 v to +0.2 v differential, in p2 so no sample straddles the step
+* -0.1 v to +0.1 v differential, in p2 so no sample straddles the step
 vinp inp_src 0 pwl(0 0.55 {t_step} 0.55 {t_step + 1n} 0.65)
 vinn inn_src 0 pwl(0 0.65 {t_step} 0.65 {t_step + 1n} 0.55)
 vprep prep 0 0.6

@@ -56,7 +56,10 @@ Pins
      - 10 uA into the block from a source of at least 1 Mohm and 1 pF
    * - vcm
      - input
-     - 0.6 V signal and output common mode
+     - 0.6 V signal and output common mode. The filter switches about 0.9 pF of capacitor
+       bottom plates onto it in phase 2 and 0.6 pF (bottom plates and CMFB refresh capacitors)
+       in phase 1, and it must be driven from a source of at most 100 ohm, the impedance that
+       every testbench uses
    * - inp, inn
      - input
      - vcm +- 0.2 V (0.8 Vpp differential full scale)
@@ -106,12 +109,12 @@ Results
 -------
 
 Every figure below is from the clean-clone ``.ci/run`` sign-off run of 2026-12-24 on commit
-98fe985 (SIGNOFF PASS for both configurations). The OTA is simulated from its extracted layout in
-every transistor testbench. The bias block, the clock generator, the switched-capacitor network and the
-transmission gates are schematic with estimated wire loads, and the sequencer's RTL is
-co-simulated. Min and max are over the four corners tt_1p20V_27C, ss_1p08V_m20C, ss_1p08V_85C
-and ff_1p32V_m20C, and typ is tt_1p20V_27C. The source column says whether a figure comes from
-the model or from transistors with the extracted OTA.
+158cc60. The OTA is simulated from
+its extracted layout in every transistor testbench. The bias block, the clock generator, the
+switched-capacitor network and the transmission gates are schematic with estimated wire loads,
+and the sequencer's RTL is co-simulated. Min and max are over the four corners tt_1p20V_27C,
+ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C, and typ is tt_1p20V_27C. The source column says
+whether a figure comes from the model or from transistors with the extracted OTA.
 
 .. list-table::
    :header-rows: 1
@@ -124,99 +127,148 @@ the model or from transistors with the extracted OTA.
      - Limit
      - Source
    * - Gain at 20 kHz relative to DC
-     - -3.052
-     - -3.052
-     - -3.026
+     - -3.077
+     - -3.046
+     - -3.039
      - dB
      - -3.0 +- 0.4
      - extracted
    * - DC gain
-     - -0.0125
-     - -0.0121
-     - -0.0069
+     - -0.0132
+     - -0.0130
+     - 0.0011
      - dB
      - +- 0.1
      - extracted
    * - Gain error at 10 kHz, from power-up
      - 
-     - -0.030
+     - -0.027
      - 
      - dB
      - +- 0.2, typical only
      - extracted
    * - Settling to 0.1% after the SAR connects
-     - 49.8
-     - 65.0
-     - 87.3
+     - 46.9
+     - 69.9
+     - 95.8
      - ns
      - 200 max (150 stretch)
      - extracted
    * - OTA offset sigma, 50 samples
      - 
-     - 0.96
+     - 1.24
      - 
      - mV
      - 2 max (1 stretch), typical only
      - extracted
    * - Output common mode under mismatch, mean and three sigma
-     - -8.5
-     - 
-     - 3.5
+     - -8.4
+     - 8.4
+     - 8.9
      - mV
-     - +- 10, typical only
+     - +- 10
+     - extracted
+   * - Output common mode of the clocked circuit, no mismatch
+     - -1.15
+     - -0.64
+     - 0.10
+     - mV
+     - +- 10
      - extracted
    * - Differential phase margin, four integrator and phase cases
-     - 60.9
-     - 63.2
-     - 76.4
+     - 58.4
+     - 62.2
+     - 78.6
      - deg
      - 55 min
      - extracted
    * - Common-mode phase margin
-     - 87.7
+     - 87.8
      - 88.2
      - 90.4
      - deg
      - 55 min
      - extracted
    * - Follower loop phase margin
-     - 51.1
-     - 52.1
-     - 60.5
+     - 58.1
+     - 58.6
+     - 59.3
      - deg
      - 45 min
      - extracted
    * - Output common mode within 10 mV after power-up, either rail
-     - 0.47
-     - 4.00
-     - 5.07
+     - 3.08
+     - 4.55
+     - 4.63
+     - us
+     - 20 max
+     - extracted
+   * - The same with the supplies ramped over 10 us
+     - 6.84
+     - 8.03
+     - 9.12
      - us
      - 20 max
      - extracted
    * - Virtual grounds from vcmi after hold
      - 
-     - 2.9
-     - 5.5
+     - 1.9
+     - 3.1
      - mV
      - 10 max
      - extracted
    * - Supply current of vdd
      - 
-     - 210.7
+     - 89.4
      - 
      - uA
-     - 300 max, typical only
+     - 300 max (150 budget), typical only
+     - extracted
+   * - Static current of one OTA
+     - 
+     - 27.7
+     - 
+     - uA
+     - 50 max, typical only
+     - extracted
+   * - Peak output current a side in the slew test against the OTA's static current
+     - 2.07
+     - 2.56
+     - 2.77
+     - 
+     - 1.5 min (2 at typical)
+     - extracted
+   * - Least Vds - Vdsat of the output stacks, at rest and at +-0.4 V
+     - -81.4
+     - 61.6
+     - 85.2
+     - mV
+     - 50 min, unmet at 1.08 V
+     - extracted
+   * - OTA DC gain at rest
+     - 57.8
+     - 60.6
+     - 63.4
+     - dB
+     - 60 min, unmet at ss_1p08V_85C
+     - extracted
+   * - OTA DC gain at +-0.4 V differential output
+     - 52.3
+     - 60.4
+     - 63.2
+     - dB
+     - 50 min
      - extracted
    * - THD, 0.8 Vpp differential at 2 kHz
-     - -103.5
-     - -94.3
-     - -69.5
+     - -112.1
+     - -110.2
+     - -79.8
      - dB
      - -60 max
      - model
    * - Model minus transistors, gain at 20 kHz
-     - -0.016
-     - 0.001
+     - -0.007
+     - -0.005
      - 0.007
      - dB
      - +- 0.2
@@ -236,10 +288,12 @@ the model or from transistors with the extracted OTA.
      - 0 min
      - routed sequencer
 
-The offset sigma of the extracted OTA is lower than the schematic's 1.34 mV at the same seeds,
-because every extracted finger draws its own mismatch and the kit's scaling for several fingers
-was not checked, so the 1 mV stretch goal is not claimed. THD is worst at ss_1p08V_85C, where the
-OTA's gain falls from 57.7 dB at rest to 45.5 dB at 0.4 V differential.
+The offset sigma is an estimate from 50 samples with about 10% standard error. The schematic OTA
+reads 1.76 mV at the same seeds, a second estimate, since the kit scales VT mismatch with each
+device's total width. Both miss the 1 mV stretch goal. At 1.08 V and 85 C one output at 0.8 V
+leaves too little headroom for the PMOS source and cascode together, so the stack margin and the
+gain at rest miss their rows there. THD is worst at ss_1p08V_85C, where the OTA's gain falls from
+57.8 dB at rest to 52.3 dB at 0.4 V differential output.
 
 Curves
 ------
@@ -271,12 +325,12 @@ Noise
 
 The noise figures are an estimate, not a simulation of the clocked circuit, since ngspice has
 no periodic noise analysis. The OTA's input-referred density comes from a ``.noise`` analysis of
-the extracted OTA at rest (``benches/noise.spice``, 20.5 nV/rtHz differential at 1 MHz, 82 nV/rtHz
+the extracted OTA at rest (``benches/noise.spice``, 27.0 nV/rtHz differential at 1 MHz, 94 nV/rtHz
 at 10 kHz from flicker noise). ``make datasheet-figures`` then adds, for every sampling
 capacitor, kT/C on each side in each phase (4 kT/C a cycle differential), and for each OTA its
 white density over the noise bandwidth (pi/2) beta GBW of its integrating phase. Each source is
 carried to the output through the loop, cycle by cycle. OTA2's noise is also held once more in
-the SAR phase. GBW is taken with the OTA's own load (28.3 MHz), which overstates the bandwidth, and
+the SAR phase. GBW is taken with the OTA's own load (24.8 MHz), which overstates the bandwidth, and
 flicker noise is left out. At typical, with a unit capacitor of 47.9 fF:
 
 .. list-table::
@@ -293,15 +347,15 @@ flicker noise is left out. At typical, with a unit capacitor of 47.9 fF:
    * - Ca
      - 81.3
    * - OTA1
-     - 60.8
+     - 75.0
    * - OTA2 while integrating
-     - 31.8
+     - 39.3
    * - OTA2 held in the SAR phase
-     - 136.5
+     - 168.4
    * - Total
-     - 196.2
+     - 225.1
 
-This is a signal-to-noise ratio of about 63 dB for a full-scale 0.8 Vpp differential sine.
+This is a signal-to-noise ratio of about 62 dB for a full-scale 0.8 Vpp differential sine.
 
 Area
 ----
@@ -320,9 +374,11 @@ Settling figures of merit
 
 The figures of merit of the review of slew-rate enhancement techniques (section 2.3, equations
 30 to 32) are given for OTA2 in the SAR phase at typical, with its equivalent load
-C_LE = C3 + beta C1 (section 2.1, equation 1). C3 holds the 2 pF SAR capacitor, the OTA's own
-output capacitance with its load units and Cfb. C1 is the OTA's input capacitance (0.50 pF per
-side), with beta = 0.84 from CI2. The static current is the OTA's own, the mean over the 50 offset
+C_LE = C3 + beta C1 (section 2.1, equation 1) counted outside the OTA only. C3 holds the 2 pF SAR
+capacitor and Cfb, which samples the output in that phase. C1 is zero, since in the SAR phase
+only CI2 and the OTA's own input capacitance touch its virtual ground. The OTA's own output and
+input capacitance and its load units are left out. The slew rate is that of one output, from the
+model testbench's slew current of one side. The static current is the OTA's own, the mean over the 50 offset
 samples, at 1.2 V. The step V_id is taken as the 0.8 V differential full scale at which the SAR
 capacitors are held, and t_S is the settling row's figure. Each is from ``make
 datasheet-figures`` on the run named above.
@@ -334,29 +390,29 @@ datasheet-figures`` on the run named above.
      - Value
      - Unit
    * - C_LE
-     - 5.23
+     - 2.14
      - pF
    * - OTA static current
-     - 79.1
+     - 27.7
      - uA
    * - GBW with C_LE
-     - 14.5
+     - 21.9
      - MHz
-   * - Slew rate with C_LE
-     - 15.2
+   * - Slew rate with C_LE, one output
+     - 32.2
      - V/us
    * - t_S, 0.1%
-     - 65.0
+     - 69.9
      - ns
    * - FOMS
-     - 0.80
+     - 1.41
      - MHz pF/uW
    * - FOML
-     - 0.84
+     - 2.08
      - V/us pF/uW
    * - FOM
-     - 0.85
+     - 0.92
      - pF/(mW ns)
    * - FOM*
-     - 0.81
+     - 0.89
      - 

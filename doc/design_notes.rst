@@ -159,7 +159,12 @@ DC gain low at the 1.08 V corners
    The SAR load therefore causes most of the error at low supply. Its wide sampling gates open
    about when p1 falls, before Cfb's bottom plate is released, which is the likely mechanism but
    was not tested by a run. The longer record would more than double the testbench's time, so
-   ``response`` keeps its 75 us record, and the item stands in the pending list.
+   ``response`` keeps its 75 us record.
+   On the class-AB OTA, extracted, the long record at the testbench's tolerance (``make
+   dc-gain-sar``, 2026-12-24) reads -0.0147 dB at ss_1p08V_m20C with the bench SAR and
+   -0.0094 dB without it (-3.031 and -3.048 dB at 20 kHz), so the SAR now moves the DC gain by
+   0.005 dB. The earlier -0.065 dB was read on the previous OTA's schematic at 1 fC, which the
+   review found 0.026 dB low against a tight reference.
 
 Reset test racing the clock
    The first reset test asserted ``rst_n`` exactly on a rising clock edge, which is a race in
@@ -181,7 +186,8 @@ Slew rate read from the 20 to 80% slope
    The average slope of a full-scale step read 21 V/us at typical, which linear settling alone
    gives (tau about 17 ns in that test). The fastest slope of the step shows a plateau of
    24.3 V/us over about 20 ns, which is true slewing, so the model bench takes the fastest slope
-   of the slower edge and turns it into an output current with the test's load (79 uA at
+   of the slower edge. The output common mode is held, so each side moves at half that slope,
+   and half of it times the test's load of one side is the slew current of a side (39.6 uA at
    typical).
 
 OTA input capacitance left out of the model
@@ -189,6 +195,201 @@ OTA input capacitance left out of the model
    input device sees the whole differential input. This is a quarter of CI1 and sets the feedback
    factor (0.79 for integrator 1 in p1, 0.73 in p2), so the model takes it from the
    characterisation.
+
+Class-AB current lost in the output stacks
+   In the slew test of the first class-AB OTA (79 uA static) the input devices reached 105 uA,
+   but the output stacks delivered only 35.7 uA sourcing and 44.3 uA sinking a side, 0.48 times
+   the static current. The copies (3 um / 1.5 um sinks) left weak inversion at a few times their
+   rest current, and the cascodes on fixed gates pushed them into triode. The copies now sit in
+   weak inversion at rest with room for about 20 times their rest current, and every cascode in
+   the copy paths is wide, so its gate-source voltage hardly rises with the current.
+
+Mirror copies collapsing at the peak current
+   With the cascode biases moved down for headroom at full scale, the slew ratio fell from 2.41 to
+   1.69 at typical. The PMOS mirror diode reached only 31 uA while its NMOS copy was driven with
+   90 uA, because the 5 um NMOS cascode above the copy took the headroom. Cascodes of 20 um
+   (mirrors) and 40 to 60 um (outputs) brought it back to 2.2 and more.
+
+Light phases with a smaller output load
+   With two load units a side instead of three, the first cut crossed over at 45 MHz in the light
+   phases at ff_1p32V_m20C with 39 to 43 degrees. The differential voltage at the input devices'
+   sources already lagged 31 degrees at 45 MHz, because the follower loop was slow at the lower
+   follower current. Followers and input devices at 0.5 um length, NMOS diodes at 0.75 um and an
+   output copy ratio of 1.25 gave 61 degrees (schematic).
+
+Follower loops at a lower follower current
+   Followers of 32 um / 1 um at 2.6 uA left the follower loops 33 degrees. At 0.5 um length the
+   source node carries half the capacitance and the loops have 61 degrees with the same 4 um
+   compensation squares.
+
+vbcm replica's output at vbcm
+   The replica of an output branch had its sink gate tied to its own output, so its cascodes sat
+   at 0.2 to 0.3 V of drain instead of vcm, and the static output common mode missed vcm by
+   10.2 mV at ff_1p08V_85C. An NMOS follower now shifts the replica's output down to vbcm, so
+   the replica's output sits at 0.36 to 0.71 V over the four corners and ff_1p08V_85C, and the
+   OTA's static output common mode is within 0.7 mV of vcm at all five (operating point,
+   schematic, no mismatch, sizes of the first cut).
+
+SAR gate opened ahead of phase 1
+   The SAR gate opens 0.03 to 0.15 ns before p1 falls. A clock generator that drove sar from
+   the clock and held back the fall of p1 by 1.4 to 2.9 ns, so that the SAR opens before any
+   phase 1 switch, moved ``dc_gain`` from +0.001 to -0.108 dB at ss_1p08V_m20C (extracted
+   OTA, ``signoff sim`` of ``response``, 2026-12-24). The gate's opening kicks the output
+   while Cfb still samples it, and the kick is not recovered before p1 falls. The gate must
+   therefore open after p1 and before p2, which the 2.7 ns of non-overlap at ff_1p32V_m20C
+   leaves no room for with 1 ns on each side. The change was taken back, and the order stays
+   in ``signoff/pending``.
+
+The class-AB output at a lower static current
+---------------------------------------------
+
+The OTA was resized so that its class-AB current reaches the load. At typical each follower
+carries 2.1 uA and, at k = 1, each input device 2.2 uA at rest. The NMOS diodes feed the PMOS
+mirrors 1:1, and each output sources 1.25 times one input current and sinks 1.25 times the
+other (2.7 to 2.9 uA at rest), beside a fixed 4.8 uA source and the CMFB sink. The OTA draws 27.7 uA (79 uA before), and
+the filter 91.4 uA (210.7 uA before). The copies and the fixed sources sit in weak inversion at
+rest, so their saturation voltage is near its floor, and the cascodes in the copy paths are
+wide, so the stacks stay saturated far into the class-AB range. The fixed load is two MIM units a
+side (1.64 pF, 2.45 pF before). The light phases keep their margin because the followers and
+input devices are 0.5 um long and the NMOS diodes 0.75 um, which brings the follower and mirror
+poles above the crossover, rather than through the load.
+
+The ``output_stage`` testbench finds the output stacks by their nets (so every extracted finger is
+probed), reads the margin Vds - Vdsat of each at rest and at +-0.4 V differential output, and runs
+the slew test: a unity-gain capacitive loop (1 pF input and feedback capacitors, 2 pF on each
+output) with 0.8 V differential output steps both ways from a 100 ohm source. A 0 V source
+between the cascodes' drains and the output reads the current that the stack delivers. The
+slew ratio is the least peak of the four currents (each side, each polarity) over the static
+current of the OTA read from the same transient before the first step.
+
+Sizing runs (hand decks of the slew test, the ``ota_gain`` deck and ``signoff sim`` of
+``loop_dm``, ``fvf`` and ``offset``, schematic, 2026-12-24). pm_dm is the worst case at
+ff_1p32V_m20C, the ratio and gains are given at tt_1p20V_27C / ss_1p08V_85C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Static (uA)
+     - Slew ratio
+     - pm_dm (deg)
+     - Gain at rest (dB)
+     - out_cm_mismatch (mV)
+   * - before
+     - the signed-off OTA
+     - 74.7
+     - 0.48 / -
+     - 60.9 (extracted)
+     - 57.7 at ss_1p08V_85C
+     - -8.5
+   * - B
+     - k = 1, B = 1.5, followers and input devices at 0.5 um
+     - 32.5
+     - 2.47 / -
+     - 55.5
+     - 60.9 / -
+     - -
+   * - D
+     - B = 1.25
+     - 31.2
+     - 2.41 / -
+     - 62.2
+     - 60.2 / 57.5
+     - -
+   * - E
+     - cascode biases moved for headroom at full scale
+     - 29.7
+     - 1.69 / 1.45
+     - 64.0
+     - 60.8 / 58.0
+     - 9.7
+   * - W7
+     - wide mirror and output cascodes, 60 um / 0.75 um
+     - 30.5
+     - 2.44 / 1.92
+     - 51.2
+     - 63.4 / 60.6
+     - -10.1
+   * - X1
+     - output cascodes 40 um / 0.5 um
+     - 30.5
+     - 2.32 / 1.86
+     - 53.7
+     - 62.3 / 59.6
+     - -9.9
+   * - X6
+     - followers at 2.0 uA, diodes and copies at 0.75 um
+     - 25.3
+     - 2.79 / 2.26
+     - 61.3
+     - 60.8 / 58.0
+     - -10.6
+   * - X8
+     - fixed source 6 uA
+     - 29.9
+     - 2.34 / 1.89
+     - 61.9
+     - 58.7 / 55.9
+     - -6.8
+   * - X10
+     - fixed source 4.8 uA, NMOS cascodes 60 um / 0.75 um (chosen)
+     - 27.7
+     - 2.61 / 2.12
+     - 61.1
+     - 60.6 / 57.8
+     - -8.0
+   * - X12
+     - NMOS cascodes 80 um / 1 um
+     - 27.7
+     - 2.57 / 2.10
+     - 60.4
+     - 61.3 / 58.5
+     - -8.1
+
+The runs trade four figures against each other. Longer cascodes raise the gain but cost slew
+current (their gate-source voltage rises with the current) and phase margin (the cascodes'
+source nodes carry more capacitance). A larger fixed source lowers the output common-mode error
+under mismatch and the gain. Longer diodes match better but slow the mirror poles of the light
+phases. X10 meets every row but three at the schematic level: ``ota_gain_rest`` (57.8 dB at
+ss_1p08V_85C against 60 dB), and ``stack_margin`` at both ss_1p08V corners, which is out of
+reach for a cascoded PMOS source at that supply, as follows.
+
+At +0.4 V differential output one output sits at 0.8 V, so the PMOS source and cascode share
+0.28 V at 1.08 V. The kit's models give a saturation voltage of at least 105 mV at 27 C and
+123 mV at 85 C for a PMOS in deep weak inversion (a 10 um / 0.5 um device swept down to 15 nA),
+and the fixed source reads 150 mV at its 3.6 uA at ss_1p08V_85C. Two such devices with 50 mV of
+margin each need 0.35 V or more at 85 C, and about 0.3 V at -20 C. The NMOS side at 0.4 V has
+room for both. The stacks therefore leave the PMOS cascode in triode at the top of the swing at
+the slow, low-supply corners, and the gain at +-0.4 V (52 dB at ss_1p08V_85C) is held by the
+source and the NMOS side. The rows stay in ``signoff/pending`` with these figures.
+
+The redesign costs offset. The schematic OTA's sigma over 50 samples rose from 1.34 to 1.76 mV
+at typical (``offset``, 2026-12-24), and reads 1.74 to 1.79 mV at the crossings of the ranges.
+5 mV VT shifts put most of it in the NMOS diodes (0.81 mV each per VT sigma) and their mirror
+and sink copies (0.42 and 0.40 mV), which are small (6 um / 0.75 um) and in weak inversion so
+that the mirror poles stay above the light phases' crossover. Doubling their width would bring
+the total to about 1.3 mV at the cost of that margin. The row holds 2 mV, so the figure stands
+with its 10% standard error, and the 1 mV stretch goal is missed.
+
+The crossings' run of ``offset``, ``loop_dm``, ``fvf`` and ``ota_gain`` on the schematic
+(2026-12-24) gives an output common mode under mismatch of -9.20 mV at ff_1p08V_85C and
+8.30 mV at ss_1p08V_85C_bcs (mean and three sigma), within the 10 mV row, where the signed-off
+OTA read -14.5 and -10.1 mV. At ff_1p08V_85C the replica's NMOS cascode and the follower's sink
+sit 43 and 67 mV below saturation (``margins``), while the OTA's static output common mode
+stays within 1 mV of vcm. pm_dm is at least 60.5 degrees and fvf_pm at least 60.0 degrees there.
+
+The clean-clone ``.ci/run`` on commit 158cc60 (2026-12-24, exit 0, 36 minutes on 8 cores, with a
+few other simulations sharing the machine) gives on the extracted OTA: settling 69.9 / 83.0 / 95.8 / 46.9 ns
+at tt_1p20V_27C / ss_1p08V_m20C / ss_1p08V_85C / ff_1p32V_m20C, slew ratio 2.56 / 2.46 / 2.07 /
+2.77, static current 27.7 uA and filter supply 89.4 uA at typical, offset sigma 1.24 mV, pm_dm
+58.4 degrees and fvf_pm 58.1 degrees at worst, and THD -79.8 dB at worst (model). It needed
+12,524 s of ngspice time (function alone 1,114 s), against the previous run's 7,370 s. An earlier
+clean-clone run on 21cac8a with more simulations sharing the machine printed the same figures
+and read 15,057 s. Hand runs of ``settling`` at
+typical that day took 120 s on the schematic OTA and 221 s on the extracted one, so the drawn
+OTA's 174 devices and their wiring carry most of the growth. The run-time work is open in the
+pending list.
 
 Simulator settings and run time
 -------------------------------
@@ -605,15 +806,169 @@ Drawn OTA
 
 The OTA with its CMFB is drawn in Magic from the kit's generators by ``layout/olobiquad_ota.tcl``
 (``make layout``, ``make layout-png``). Its input quad places each side's input and follower
-fingers in two diagonally opposite wells tied to their common source, and every matched row ends
-in dummies whose terminals share one net, so LVS drops them. Wiring between opposite halves of the
-differential signal counts twice in the loop. The first drawing lost about 17 degrees of
+fingers in two diagonally opposite wells tied to their common source, and every matched row but
+the CMFB sinks and the NMOS diodes ends in dummies whose terminals share one net, so LVS drops
+them. Wiring between opposite halves of the differential signal counts twice in the loop. The first drawing lost about 17 degrees of
 differential phase margin to it (d1 to d2 19 fF, y1 to y2 20 fF, inn to inp 18 fF), so channel
 tracks and trunks are grouped by signal side with quiet nets between them, which brought those
 couplings to 1 to 4 fF. Before the follower compensation this gave 55.8 degrees at ff_1p32V_m20C
 against 62.3 degrees on the schematic. The extraction of that drawing had 146 devices (every finger
 and dummy its own device) and 282 wiring capacitors (846 fF), and an area of 16185 um2. The
-present drawing adds two 4 um and two 23.35 um MIM squares.
+mirrored drawing below adds two 4 um and two 23.35 um MIM squares.
+
+The mirrored drawing is symmetric about a vertical axis. Each row is centred on it, each net of one
+half has a trunk on its own side and its partner the mirror-image trunk on the other, quiet nets
+have one on both, and each side's MIM capacitors stand in a column outside its trunks. The lanes
+of a channel hold one side's nets, then the quiet nets (beginning and ending with the same one),
+then the partners in mirror order, so that every net has the mirror image of its partner's
+neighbours. Where a row is common-centroid rather than mirrored, a track also covers the mirror
+image of its partner's track. The second row of the input quad turns its lanes over, so that each
+side lies next to one of the rows. The CMFB sinks are two segments, each the other's mirror
+image without the net swap, so bp and bn share one centroid and each has two fingers at a
+diffusion end. The diodes xmd1 and xmd2 are centred in their row, and the copies come within one
+finger of that centroid. A copy of two or three fingers cannot reach it exactly, because a drain
+strip serves two fingers of one net and only the row ends hold single fingers.
+
+.. list-table:: Centroids in the diode and CMFB rows (gate positions counted from 1 with dummies)
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - Mirrored drawing
+   * - diodes xmd1, xmd2
+     - 10.5, 10.5
+     - 10.5, 10.5
+   * - copies xmnm1, xmnm2
+     - 5.5, 15.5
+     - 9.5, 11.5
+   * - copies xmnsp, xmnsn
+     - 3.0, 18.0
+     - 10.0, 11.0
+   * - CMFB sinks on bp, bn
+     - 7.17, 7.83
+     - 6.5, 6.5
+
+``make symmetry`` (``scripts/wiring_symmetry.tcl``) pairs every wiring capacitor of the last
+extraction that touches a net of one half with its mirror image and fails when a pair differs by
+more than 2 fF and more than 10% of the larger one. The figures below come from
+``signoff run signoff/olobiquad_ota.toml`` on 2026-12-24 (before: f278d4a, after: 40d6a14),
+which passed DRC, LVS, the planted well fault and ``loop_dm`` on the extracted OTA. The offset
+rows come from ``signoff sim signoff/olobiquad.toml offset --corner tt_1p20V_27C`` on each
+drawing the same day, and ``signoff sim signoff/olobiquad.toml loop_dm --corner ff_1p32V_m20C``
+on the mirrored drawing gave the same 60.2 degrees. The device sizes did not change, and the mean
+offset stayed at 0.01 mV. The extraction numbers its devices differently, so the seeded draws fall
+on other devices, and a sigma from 50 samples has a standard error of about 10%. The offset
+stretch goal of 1 mV is missed on this draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Mirrored drawing
+   * - mirrored pairs failing
+     - 31 of 127
+     - 0 of 116
+   * - worst pair (fF)
+     - bp to vss 33.9, bn to vss 8.6
+     - bp to d2 2.25, bn to d1 0.47
+   * - x1, x2 to vss (fF)
+     - 2.5, 12.1
+     - 18.1, 18.3
+   * - inp to x1, inn to x2 (fF)
+     - 13.6, 23.0
+     - 15.2, 14.7
+   * - d1 to d2, y1 to y2, inn to inp (fF)
+     - 2.2, 1.8, 3.5
+     - 1.1, 0.1, 2.0
+   * - pm_dm, worst case at ff_1p32V_m20C (deg)
+     - 60.9
+     - 60.2
+   * - offset sigma, 50 samples, tt_1p20V_27C (mV)
+     - 0.965
+     - 1.24
+   * - out_cm_mismatch, tt_1p20V_27C (mV)
+     - -8.55
+     - -7.89
+   * - extracted devices, wiring capacitors (total)
+     - 150, 293 (879 fF)
+     - 148, 268 (976 fF)
+   * - area (um2)
+     - 23217
+     - 20212
+
+Device sizes sit in one table at the head of the script, copied from the schematic (total w, l,
+fingers and the four nets), with the transmission gates and the MIM squares in two tables beside
+it. Rows name fingers by device (``xm1/4`` is a quarter of xm1's fingers, ``xmpfp*`` all of them),
+and the strips and gates follow from the nets, so a new width or length is an edit of the table
+alone. A new finger count can need a row's finger list to change. The script stops when a
+device's fingers drawn differ from its table, or when neighbouring fingers share no diffusion. A
+new device needs a table entry and a place in a row, and a new net of one half an entry in the
+mirrored, left-side and signal-side lists.
+
+The resized OTA (input pair and followers at 32u/0.5u, output cascodes at 40u and 60u, two load
+units a side) is drawn from the same script. Fingers of different widths or lengths need
+diffusions of their own, so the PMOS mirror row holds three segments a half, and the output
+copies xmnsp and xmnsn, wider a finger than the diodes, stand in segments at the ends of the
+diode row. Each diode takes one end of both middle segments, which puts both diodes and both
+output copies on the row's centroid and the mirror copies within two fingers of it. A diffusion
+ends in source strips where the chain allows, except on the output cascodes, whose end dummies
+sit on the outputs. The diode row has no dummies, because the extraction puts a node's lumped
+source area on a dummy tied to it. Such dummies cost 1.7 degrees of pm_dm on d1 and d2, and 0.8
+degrees on the cascode sources. The output cascodes stand at the outer ends of their rows next
+to the output trunks, and each output carries 67 fF of wiring against about 1.6 pF of load.
+
+Where every net of one half lies in its own half, a net and its partner share a lane, so those
+channels are exact images and half as tall. The quad rows keep whole channels, turned over in
+the second row. Trunks are packed as near the rows as the rows beside their span allow, in this
+order: those of y, g, h and e, then vss, then those of d, x, inp and the rest of that side, then
+the quiet nets. Each capacitor pair stands by the top track of its signal nets, and the lane
+pitch is 1 um.
+
+On the first draft of this drawing pm_dm at ff_1p32V_m20C fell to 50.3 degrees against 61.1 on
+the schematic. Coupling between halves was not the cause, since no such pair exceeded about
+3 fF. Removing all wiring capacitors gave 60.4 degrees, and removing those of one node pair at a
+time gave back 5.2 degrees for y (51 fF a side), 3.4 for d (53 fF), 1.9 for x (75 fF) and 1.3
+for g (40 fF). The changes above took these nodes to the totals in the table. On the present
+extraction, removing all wiring capacitors gives 62.5 degrees and removing only those on y and d
+gives 61.9, so the wiring capacitance of y and d still costs about 5.7 of the 6.3 degrees lost. These
+trials ran the ``loop_dm`` deck of the sign-off run by hand at ff_1p32V_m20C, with capacitors or
+dummies taken out of the extracted netlist.
+
+The table's figures come from ``signoff run signoff/olobiquad_ota.toml -j 2`` (SIGNOFF PASS with
+DRC, LVS, extraction, ``loop_dm`` and the planted well fault), from ``signoff sim
+signoff/olobiquad.toml loop_dm fvf --corner ff_1p32V_m20C,tt_1p20V_27C`` and ``signoff sim
+signoff/olobiquad.toml offset --corner tt_1p20V_27C``, all on the extracted OTA on 2026-12-24,
+and from ``make symmetry`` on that extraction.
+
+.. list-table:: Resized OTA, extracted
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - pm_dm, worst case at ff_1p32V_m20C and tt_1p20V_27C (deg)
+     - 56.2, 60.3
+   * - fvf_pm, worse side at ff_1p32V_m20C and tt_1p20V_27C (deg)
+     - 66.0, 65.9
+   * - offset sigma, 50 samples, tt_1p20V_27C (mV)
+     - 1.43
+   * - out_cm_mismatch, lower and upper, tt_1p20V_27C (mV)
+     - -7.91, 8.19
+   * - wiring on y1, d1, x1, g1 (fF)
+     - 23.5, 30.6, 50.4, 24.5
+   * - d1 to d2, y1 to y2, inn to inp (fF)
+     - 1.2, 0.2, 2.8
+   * - mirrored pairs failing, worst pair (fF)
+     - 0 of 96, d1 to x2 0.06 against d2 to x1 0.63
+   * - extracted devices, wiring capacitors (total)
+     - 174 (164 MOS, 10 MIM), 243 (708 fF)
+   * - area (um2)
+     - 19609
+
+The same benches on the schematic (``--schematic``, same day) give 61.1 degrees for pm_dm and
+61.3 for fvf_pm at ff_1p32V_m20C, and an offset sigma of 1.76 mV with out_cm_mismatch from -7.97
+to 7.87 mV at tt_1p20V_27C. The extraction numbers its devices differently, so the seeded draws
+fall on other devices. The offset stretch goal of 1 mV is missed on both.
 
 Crossings of the ranges
 -----------------------
@@ -831,8 +1186,15 @@ any run with the standard cells keeps the step at 5 ns or below. Gear integratio
 operating point and the clock behind a kit buffer converged together, and dropping any one of
 them stopped the run somewhere. The whole-circuit run with the cells is one run only, and it
 costs 2.3 times the co-simulated run, so the whole-circuit testbenches keep the co-simulated
-sequencer. Note that the co-simulated view holds hold low until the first clock edge, because
-the RTL sees no falling edge of rst_n at time zero, while the cells hold it high from power-up.
+sequencer.
+
+Icarus sets the RTL's inputs before its always blocks wait, so the RTL sees no falling edge of
+rst_n at time zero and d_cosim keeps hold and ready at 0 until the first clock edge, while the
+cells assert hold from power-up. The co-simulated view therefore passes hold through an OR with
+the inverted rst_n and ready through an AND with rst_n (XSPICE gates with 1 ps delays), which is
+the RTL's own asynchronous reset. In a run of the view alone at typical (1 ns supply ramp, rst_n
+released at 600 ns) hold rose at 0.9 ns instead of 253.1 ns, and hold fell at 25253.0 ns and
+ready rose at 113253.1 ns as before.
 
 
 Routed sequencer
@@ -907,3 +1269,231 @@ analysis each took 18 s, and one DC sweep for the operating points followed by t
 takes 9 to 15 s. A transistor reference from power-up to 55.5 us cost 504 s at typical, so the
 record was cut to 40 samples after hold (45.5 us). At typical the model-minus-circuit difference
 stays within -0.031 to -0.035 dB from 40 to 60 samples.
+
+The model's ``slew_ua`` is the current of one side and its state is differential, so a phase
+slews at twice that current over the phase's load of a side. The testbench also prints
+``slew_side_ua`` and ``own_load_ff``, the capacitance of the load capacitors drawn in the OTA
+from each output to a supply. It finds them in the netlist that it simulates (extracted or
+schematic) and measures them at the corner, so the datasheet's C_LE leaves them out whatever the
+OTA becomes. The change leaves the model's settling as it was. Before and after it, ``signoff sim``
+of ``model`` at tt_1p20V_27C on the extracted OTA (2026-12-24) gave the same figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - thd_db
+     - -94.285
+     - -94.285
+   * - delta_20k_db
+     - 0.0010546
+     - 0.0010546
+   * - slew_ua (model setting)
+     - 79.288
+     - 39.644
+   * - own_load_ff
+     -
+     - 2464.7
+   * - ngspice time (s)
+     - 187.0
+     - 170.4
+
+The ngspice time is the sum over the testbench's four runs, 169 s and 156 s of it the transistor
+step response. The two runs differ only by the load of the shared machine.
+
+Cost of the model testbench
+   The transistor step response is the testbench's cost. Its first 25 us (hold is released at
+   25.25 us) only bring the filter to its reset state, and they now run at chgtol = 1 pC, the
+   rest at 100 fC as before. The testbench stops if hold is released inside the looser part.
+   The table gives ``delta_20k_db`` from the step response's deck run by hand on the extracted OTA
+   (2026-12-24), fitted against the model's record of the same corner, and the ngspice time of
+   the step response. The reference runs the whole record at reltol = 1e-5, chgtol = 1e-17 and
+   trtol = 1.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settings
+        - tt_1p20V_27C (dB)
+        - ss_1p08V_85C (dB)
+        - Time, tt and ss (s)
+      * - tight reference
+        - -0.0051
+        - -0.0058
+        - 3102, 2994
+      * - 100 fC throughout, as before
+        - 0.0011
+        - -0.0116
+        - 156, 155
+      * - 1 pC up to 25 us, then 100 fC (chosen)
+        - 0.0005
+        - -0.0107
+        - 112, 123
+      * - 1 pC up to 27.5 us, then 100 fC
+        -
+        - 1.0511
+        -
+      * - as before, record cut to 30 samples
+        - -0.0018
+        - -0.0146
+        -
+      * - tight reference, record cut to 30 samples
+        - -0.0009
+        - -0.0046
+        -
+
+   The chosen settings move the figure by 0.0006 and 0.0009 dB and keep it as close to the
+   reference as before (within 0.006 dB at both corners). ``signoff sim`` of ``model`` with them
+   gave 0.00045 dB at tt_1p20V_27C and -0.0107 dB at ss_1p08V_85C, with THD unchanged, and the
+   step response took 149 s and 141 s. These times come from a busier machine than the hand runs
+   and vary by about 30 s between runs, while the time points fell from 15,683 to 13,316 at
+   typical. Loosening up to 100 ns before the step reached into the record:
+   the record lost 0.28 mV at its 23rd sample, 9 us after the looser part had ended, and the fit
+   moved by 1.06 dB. Cutting the record to 30 samples would save about a tenth of the time points
+   and moves the figure by 0.003 dB at both corners, but at ss_1p08V_85C it lies 0.010 dB from
+   its own reference, so the record keeps 40 samples. The fit reacts strongly to small errors.
+   Records that agree within 10 uV at every sample differ by 0.006 dB, so the figure is not
+   resolved below about 0.01 dB.
+
+Class-A reference
+-----------------
+
+The class-A reference is a fully differential folded cascode, ``design/olobiquad_ota_classa.spice``,
+with the subcircuit name, ports and switched-capacitor CMFB of ``olobiquad_ota``, so it drops into
+the filter unchanged. Its PMOS input pair sits on a PMOS tail, each input device folds into an
+NMOS sink, and each output has a PMOS source and PMOS and NMOS cascodes. It takes its biases from
+the bias block's lines as they are (vbp for the tail and the sources, vbpc and vbnc for the
+cascodes, vbcm for the sinks) and has no bias devices of its own. The tail, the sources and the
+sinks are made of fingers of the bias block's own vbp and vbcm devices, so with the outputs at
+vcm and cmfb at vbcm the sinks take exactly the tail's half and the source. A third of each sink
+has its gate on cmfb. The outputs carry no load capacitor.
+
+One parameter, ``units``, sizes it. The OTA draws 10 units uA at rest, 5 units in the tail and
+2.5 units in each output source. Every width that carries current scales with it and fingers are
+rounded up, so current densities, bias voltages and the output swing stay as they are when it
+changes. A change of the project's OTA therefore needs one settling run per trial value.
+
+The sources carry half the tail, so each output slews at half the tail in both directions. The
+input devices run at 1.25 uA a 4 um finger with L = 0.5 um, near weak inversion, and the short
+channel keeps the input capacitance low. Their well is tied to the tail, which
+leaves the tail about 0.4 V of drain-source voltage at ss_1p08V_85C, where vcmi is lowest
+(0.256 V). The cascodes run at the densities of the project OTA's output branch, and the NMOS
+cascode is short (0.5 um) to keep the fold node's pole far above each phase's crossover.
+
+Settling of the filter at ss_1p08V_85C (``settling``, schematic of the reference, runs of
+2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Static current at ss_1p08V_85C (uA)
+     - t_settle_ns
+   * - units = 8
+     - 79.2
+     - 88.37
+   * - units = 8.12
+     - 80.5
+     - 87.34
+   * - units = 9
+     - 89.1
+     - 79.58
+   * - sources at 1.25 times half the tail, 80.0 uA
+     - 80.0
+     - 95.95
+
+Sources above half the tail keep the NMOS cascodes on while slewing, but at the same current
+they leave less tail and settle 8.6 ns later, so the sources stay at half the tail. With
+units = 8.12 the differential loop keeps at least 79 degrees (``loop_dm``) and the common-mode
+loop at least 94 degrees (``loop_cm``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ss_1p08V_85C, crossover (MHz) and margin (deg)
+     - ff_1p32V_m20C, crossover (MHz) and margin (deg)
+   * - integrator 1, p1
+     - 101.3, 82.7
+     - 128.9, 79.3
+   * - integrator 1, p2
+     - 70.4, 92.5
+     - 93.8, 84.2
+   * - integrator 2, p1 (SAR)
+     - 18.1, 90.7
+     - 25.3, 87.7
+   * - integrator 2, p2
+     - 79.5, 85.7
+     - 108.2, 80.6
+
+``make compare`` runs ``settling`` at ss_1p08V_85C with the project's OTA as signed off (extracted,
+through ``design/olobiquad_design.toml``) and with the reference (``design/olobiquad_classa.toml``),
+and the ``ota_idle`` operating point of each OTA alone at tt_1p20V_27C and ss_1p08V_85C. The bias
+block there has its own supply, so the static current is the OTA's vdd current only. The run of
+2026-12-24 on commit cb9a0d3 took 3 min 42 s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA
+     - t_settle_ns, ss_1p08V_85C
+     - Static current, tt_1p20V_27C (uA)
+     - Static current, ss_1p08V_85C (uA)
+   * - project OTA, extracted
+     - 87.31
+     - 79.14
+     - 74.14
+   * - class-A reference, schematic
+     - 87.34
+     - 83.51
+     - 80.52
+   * - ratio of the project OTA's current to the reference's
+     -
+     - 0.948
+     - 0.921
+
+At equal settling the class-AB OTA saves only 5% of the static current at typical and 8% at the
+slow hot corner, against the target of at most half (about 42 uA at typical). Without a load
+capacitor the reference's output follows the SAR capacitor almost to its precharge level when it
+connects. The difference falls from +0.39 V to -0.25 V, against +0.09 V with the project's OTA.
+The output common mode moves by up to 96 mV in the window (10 mV with the project's OTA and its
+2.45 pF of load), and the NMOS cascode of the kicked side keeps only 1.5 mV of drain-source
+voltage at its least.
+
+The class-AB redesign changed the bias block's vbcm, which now balances a replica with a 4.8 uA
+fixed source (0.83 uA a 4 um sink finger instead of 1.67 uA), so the reference's sinks were
+doubled in fingers to take the same currents. With the SAR gate opening at its present time and
+the settling window ending before the SAR opens, the reference settles the filter at
+ss_1p08V_85C in 92.2 ns at 8.12 units and 106.2 ns at 7 units (``signoff sim`` of
+``settling`` on copies of 2026-12-24), so 7.8 units matches the resized OTA. ``make compare``
+on the resized OTA (2026-12-24, commit fe4da8e):
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA
+     - t_settle_ns, ss_1p08V_85C
+     - Static current, tt_1p20V_27C (uA)
+     - Static current, ss_1p08V_85C (uA)
+   * - project OTA, extracted
+     - 95.84
+     - 27.67
+     - 26.71
+   * - class-A reference, schematic, 7.8 units
+     - 95.55
+     - 73.60
+     - 72.14
+   * - ratio of the project OTA's current to the reference's
+     -
+     - 0.376
+     - 0.370
+
+At equal settling the class-AB OTA now draws 37.6% of the class-A reference's static current at
+typical and 37.0% at ss_1p08V_85C, within the aim of at most half. Both settling figures of
+this run were taken with a trial clock generator that opened the SAR gate 1.4 to 2.9 ns before
+phase 1 ended (taken back since, see the design failures), and the reference is a schematic
+without wiring parasitics against the extracted OTA. The reference's static output common mode
+sits 15 to 19 mV off vcm (``ota_idle``), since its sinks are sized from the replica's densities
+rather than trimmed.

@@ -8,6 +8,22 @@ plan or the netlists it names, and the design carries the fix. The last column n
 run that covers the case; a run that has not been made yet is marked as pending and is listed in
 ``signoff/pending``.
 
+The class-AB redesign of the OTA and its bias block was reviewed afterwards by a reader who had
+no part in it, on the schematic. The vbcm follower loop was worked with its loop gain broken at the
+follower's gate, a current kick and a clocked deck of two OTAs with their switched-capacitor CMFB.
+The replica's tracking and the vcmi window were read at the four corners and at 85 C on the fast
+process at both supplies, and the output common mode and offset under mismatch from a 5 mV VT
+shift on each device of the OTA and the bias block and from ``offset`` with 50 samples.
+``startup`` and ``settling`` were run at ss_1p08V_85C and ``output_stage`` at typical. The
+followers keep at least 90 mV and the shunts 114 mV above saturation at the four corners, the
+bias block has no zero-current state because every PMOS diode is fed by an NMOS copy of ibias,
+and ``startup`` meets its rows (0.14 mV clocked common-mode error, 4.6 us). In the SAR window at
+ss_1p08V_85C the PMOS cascode falls to 53.5 mV against a saturation voltage of 135 mV, which the
+pending ``stack_margin`` entry already covers, and ``settling`` reads 98.0 ns. The slew test's
+peak current is held for about 21 ns, not a spike. The drawn OTA, noise and THD were not worked.
+D12 to D15 come from that review. The fixes of D12 (the first of the two sizings) and D14 are
+made, D13 is stated in the design notes, and D15 is settled in the pending list.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 9 27 24
@@ -173,3 +189,90 @@ run that covers the case; a run that has not been made yet is marked as pending 
      - ``clkgen`` loads ``sar`` with the bench SAR of the filter testbenches. The README states
        the reset.
      - The rows ``sar_window``, ``nonoverlap`` and ``bottom_plate_delay`` at every corner
+   * - D8
+     - In the slew loop at typical the input devices reached 105.5 uA, 9.4 times rest, but the
+       output stacks delivered 44.8 uA sinking and 37.1 uA sourcing a side against 79 uA of
+       static current. The model's ``slew_ua`` and the datasheet's C_LE used the differential
+       slope and the OTA's own load.
+     - serious
+     - OTA resized (27.7 uA at typical): copies in weak inversion at rest, wide cascodes in the
+       copy paths, two load units a side. ``slew_ua`` is the current a side, and C_LE leaves
+       out the OTA's own load units.
+     - The rows ``slew_ratio`` (every corner), ``slew_ratio_typ`` and ``ota_static`` of
+       ``output_stage``; ``make compare`` against a class-A folded cascode
+   * - D9
+     - The output stacks left saturation at full scale (7 mV for xmpsp at +0.4 V, typical), and
+       no testbench probed them against their saturation voltage.
+     - serious
+     - Copies and fixed sources in weak inversion, cascode biases moved. ``margins`` probes the
+       copy and fixed sources and both cascodes of each side; ``settling`` prints its window's
+       least drops.
+     - The row ``stack_margin`` of ``output_stage``, every device of both stacks at rest and at
+       +-0.4 V, every corner. It misses at the two ss_1p08V corners, out of reach at that
+       supply (pending)
+   * - D10
+     - The vbcm replica's output sat at vbcm, not vcm, so its cascodes did not see the OTA's
+       drain voltages, and the static output common mode missed 10 mV at ff_1p08V_85C.
+     - serious
+     - An NMOS follower holds the replica's output near vcm and shifts it down to vbcm.
+     - ``out_cm_mismatch`` at every corner, and ``out_cm_clocked`` and ``out_cm_clocked_int1``
+       on the clocked start-up's final common mode at every corner; the crossings' run in
+       ``doc/design_notes.rst``
+   * - D11
+     - ``dc_gain_sar`` quoted a schematic run at 1 fC that read 0.026 dB low against its tight
+       reference, and the offset stretch figures were explained by per-finger draws.
+     - moderate
+     - The long record runs as ``make dc-gain-sar`` on the extracted OTA at the testbench's
+       tolerance, with and without the SAR. The offset figures are stated as 50-sample
+       estimates with about 10% standard error.
+     - ``make dc-gain-sar``; ``offset`` at typical
+   * - D12
+     - The vbcm follower loop (xmcmr, the replica's cascodes, xmsfr) has 3.5 to 5.4 degrees of
+       phase margin at the four corners (10.8 at ff_1p08V_85C), crossing over at 23 to 37 MHz.
+       Its dominant pole should be at cr, but the 0.49 pF of xcvbcm sits on the follower's output,
+       which has about 60 kohm at 0.85 uA, while cr has only device capacitance. At typical a
+       100 nA kick into cr rings at 28 MHz and loses 22% a cycle, and in a clocked deck with two
+       OTAs every p1 edge rings vbcm by 4.0 mV peak to peak, still 0.37 mV off at the end of p1
+       (0.07 mV of output common mode). No testbench shows this loop.
+     - serious
+     - A 30 um x 30 um MIM from cr to vss and four times the follower current (xmsfk 8 um / 10 um
+       in two fingers, xmsfr 4 um / 1 um), about 2.5 uA more, give 59.4 to 63.6 degrees at the
+       four corners and ff_1p08V_85C. Eight times (xmsfk 16 um in four fingers, xmsfr 8 um in
+       two) gives 70.5 to 73.4 degrees.
+     - A testbench that breaks the loop at xmsfr's gate and holds its phase margin at 45 degrees
+       or more at every corner, as ``fvf`` does for the followers (hand AC runs of the bias
+       block)
+   * - D13
+     - The redesign raises the offset sigma of the schematic OTA from 1.34 to 1.76 mV
+       (``offset`` with 50 samples at tt_1p20V_27C; 1.77 mV at ff_1p08V_85C). That is within
+       one and a half standard errors (10% each) of the 2 mV row, and the design notes leave
+       the offset out of the sizing runs. At typical, 5 mV VT shifts put the NMOS diodes
+       (6 um / 0.75 um) at 0.81 mV each, the mirror copies xmnm at 0.42 mV, the sink copies
+       xmns at 0.40 mV, the followers and input devices at 0.27 to 0.28 mV and the PMOS diodes
+       at 0.21 mV of input offset per VT sigma, 1.62 mV in all.
+     - moderate
+     - Twice the width of the NMOS diodes and their copies at the same length takes their share
+       down by a factor of 1.4 and the total to about 1.3 mV, at the cost of the mirror pole,
+       which ``loop_dm`` must then show. Otherwise state the figure and its error in the design
+       notes.
+     - ``offset`` with 50 samples at typical and at the crossings; ``loop_dm`` at every corner
+   * - D14
+     - The replica's output cr is not held near vcm. It is vbcm plus the follower's gate-source
+       voltage, from 0.363 V (ff_1p08V_85C) to 0.700 V (ss_1p08V_m20C). At 85 C on the fast
+       process (1.08 and 1.32 V) the replica's NMOS cascode xmncr is 38 to 41 mV and the
+       follower's sink xmsfk 63 mV below saturation. The static output common mode still tracks
+       (-0.72 mV at ff_1p08V_85C, -0.81 mV at ff_1p32V_85C, no mismatch), because the cascodes'
+       sources stay within 15 mV of the OTA's. Of the 2.5 mV common-mode sigma at typical, 2.1 mV
+       comes from the replica (xmnsr 1.31 mV, xmnmr 1.28 mV), and the follower and its sink add
+       at most 0.011 mV.
+     - minor
+     - The bias block's comment states what holds: the cascodes shield the sinks, so cr need not
+       sit at vcm. The replica's cascodes and xmsfk go into ``margins``.
+     - ``margins`` at every corner and crossing, with the bias block's xmncr, xmpcr and xmsfk
+   * - D15
+     - The pending entry ``crossing_out_cm`` quotes the signed-off OTA (-14.5 and -10.1 mV). On
+       the redesign ``out_cm_mismatch`` reads -9.20 mV at ff_1p08V_85C and 8.30 mV at
+       ss_1p08V_85C_bcs (``offset`` with 50 samples, schematic), which meets the row.
+     - minor
+     - Rerun ``make crossings`` on the extracted OTA, then correct or remove the entry.
+     - ``make crossings``

@@ -10,8 +10,8 @@ xmpq1 eq gq vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
 xmpq2 gq vbpc eq vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=0 ad=0 ps=0 pd=0
 
 * fvf sink bias
-xmp5 fbn gq vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
-xmp5c vbn vbpc fbn vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=0 ad=0 ps=0 pd=0
+xmp5 fbn gq vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=0 ad=0 ps=0 pd=0
+xmp5c vbn vbpc fbn vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
 xmbn vbn vbn vss vss sg13_lv_nmos w=4u l=10u ng=1 as=0 ad=0 ps=0 pd=0
 
 * fixed output current
@@ -20,31 +20,35 @@ xmbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
 
 * cascode biases
 xmn3 vbpc ibias vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0 ad=0 ps=0 pd=0
-xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0 ad=0 ps=0 pd=0
+xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 as=0 ad=0 ps=0 pd=0
 xmp3 fnc gq vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=0 ad=0 ps=0 pd=0
 xmp3c vbnc vbpc fnc vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
-xmbnc vbnc vbnc vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0 ad=0 ps=0 pd=0
+xmbnc vbnc vbnc vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0 ad=0 ps=0 pd=0
 
-* half-size copy of the ota's nmos diode
-xmp4 fdr gq vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
-xmp4c dr vbpc fdr vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=0 ad=0 ps=0 pd=0
-xmdr dr dr vss vss sg13_lv_nmos w=2u l=1.5u ng=2 as=0 ad=0 ps=0 pd=0
+* copy of the ota's nmos diode at its current density
+xmp4 fdr gq vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=0 ad=0 ps=0 pd=0
+xmp4c dr vbpc fdr vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
+xmdr dr dr vss vss sg13_lv_nmos w=6u l=0.75u ng=2 as=0 ad=0 ps=0 pd=0
 
 * pmos mirror replica, fed from the diode copy as in the ota
-xmnmr hr dr vss vss sg13_lv_nmos w=2u l=1.5u ng=2 as=0 ad=0 ps=0 pd=0
-xmnhr gr vbnc hr vss sg13_lv_nmos w=4u l=1u ng=2 as=0 ad=0 ps=0 pd=0
-xmper gr vbpc er vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=0 ad=0 ps=0 pd=0
-xmpdr er gr vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
+xmnmr hr dr vss vss sg13_lv_nmos w=6u l=0.75u ng=2 as=0 ad=0 ps=0 pd=0
+xmnhr gr vbnc hr vss sg13_lv_nmos w=20u l=0.5u ng=4 as=0 ad=0 ps=0 pd=0
+xmper gr vbpc er vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=0 ad=0 ps=0 pd=0
+xmpdr er gr vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=0 ad=0 ps=0 pd=0
 
 * output branch replica
-* the sink gate is tied to the branch output, so vbcm is the gate voltage that balances the branch
-* same sizes as the ota's branch, so the replica's copy errors reach vbcm as weakly
-xmpsr ar gr vdd vdd sg13_lv_pmos w=12u l=1u ng=3 as=0 ad=0 ps=0 pd=0
-xmpfr ar vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=0 ad=0 ps=0 pd=0
-xmpcr vbcm vbpc ar vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=0 ad=0 ps=0 pd=0
-xmncr vbcm vbnc br vss sg13_lv_nmos w=12u l=1u ng=3 as=0 ad=0 ps=0 pd=0
-xmnsr br dr vss vss sg13_lv_nmos w=3u l=1.5u ng=3 as=0 ad=0 ps=0 pd=0
+* a follower ties the sink gate to the replica's output one gate-source voltage lower, so the
+* replica's cascodes sit nearer the ota's drain voltages than with the sink gate on the output
+xmpsr ar gr vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=3 as=0 ad=0 ps=0 pd=0
+xmpfr ar vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=0 ad=0 ps=0 pd=0
+xmpcr cr vbpc ar vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=0 ad=0 ps=0 pd=0
+xmncr cr vbnc br vss sg13_lv_nmos w=60u l=0.75u ng=12 as=0 ad=0 ps=0 pd=0
+xmnsr br dr vss vss sg13_lv_nmos w=7.5u l=0.75u ng=2 as=0 ad=0 ps=0 pd=0
 xmcmr br vbcm vss vss sg13_lv_nmos w=24u l=2u ng=6 as=0 ad=0 ps=0 pd=0
+xmsfr vdd cr vbcm vss sg13_lv_nmos w=4u l=1u ng=1 as=0 ad=0 ps=0 pd=0
+xmsfk vbcm vbn vss vss sg13_lv_nmos w=8u l=10u ng=2 as=0 ad=0 ps=0 pd=0
+* the follower and its output cap add a pole to the replica's loop, so cr carries the dominant one
+xccr cr vss cap_cmim w=30u l=30u
 
 * vcmi replica of shunt and follower
 * the shunt copy runs at a low current density, so vcmi sits mid-window instead of at the follower's edge

@@ -34,3 +34,18 @@ proc meas::figure {name value {format %.5g}} {
     number $name $value
     puts "$name = [format $format $value]"
 }
+
+# ngspice start-up file of a command testbench's run folder: one thread, the kit's OSDI models
+proc meas::write_spiceinit {dir pdk_root {lines {}}} {
+    set osdi [file join $pdk_root ihp-sg13g2 libs.tech ngspice osdi]
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "set ng_nomodcheck"
+    foreach line $lines {
+        puts $channel $line
+    }
+    foreach name {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $channel "osdi [file join $osdi $name.osdi]"
+    }
+    close $channel
+}

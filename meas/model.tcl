@@ -48,6 +48,60 @@ proc meas::ota_drive {f gain_own gain_loaded extra} {
     dict create gm $gm cout [expr {$gm / ($w * $gain_own)}] gbw [expr {$f * $gain_own}]
 }
 
+# Slew current of one output (A) from the fastest differential slopes of a
+# rising and a falling full-scale step (V/s) and the load of one side (F). The
+# output common mode is held, so each side moves at half the differential
+# slope, and the slower edge sets the figure.
+proc meas::side_current {rise fall load} {
+    foreach name {rise fall load} {
+        number $name [set $name]
+        if {[set $name] <= 0.0} {
+            return -code error "$name must be positive, not [set $name]"
+        }
+    }
+    expr {min($rise, $fall) / 2.0 * $load}
+}
+
+# capacitors of a cell from each of its outputs to a supply, as a dict from
+# output to a list of {w l}, in the netlist's order; an output without any
+# gets an empty list
+proc meas::output_loads {text cell outputs supplies} {
+    set loads [dict create]
+    set names [dict create]
+    foreach output $outputs {
+        dict set loads $output {}
+        dict set names [string tolower $output] $output
+    }
+    set supplies [string tolower $supplies]
+    foreach card [lrange [subckt_cards $text $cell] 1 end-1] {
+        if {![string match -nocase x* $card]} continue
+        set device [device $card]
+        if {[dict get $device model] ne "cap_cmim"} continue
+        set nodes [string tolower [dict get $device nodes]]
+        if {[llength $nodes] != 2} {
+            return -code error "capacitor [dict get $device name] has [llength $nodes] nodes, 2 expected"
+        }
+        lassign $nodes plus minus
+        if {[dict exists $names $plus] && $minus in $supplies} {
+            set output [dict get $names $plus]
+        } elseif {[dict exists $names $minus] && $plus in $supplies} {
+            set output [dict get $names $minus]
+        } else {
+            continue
+        }
+        set parameters [dict get $device parameters]
+        set size {}
+        foreach key {w l} {
+            if {![dict exists $parameters $key]} {
+                return -code error "capacitor [dict get $device name] has no $key"
+            }
+            lappend size [spice_value [dict get $parameters $key]]
+        }
+        dict lappend loads $output $size
+    }
+    return $loads
+}
+
 # the model's settings file: one "name value" line each, then the gain table
 # as "gain output dB" lines rising in output
 proc meas::model_settings {values gain} {

@@ -182,6 +182,77 @@ proc meas::split_gates {text cell loops reference} {
         lappend edited $card
     }
 
+    dict create text [replace_subckt $text $cell $edited] devices $found
+}
+
+# devices of one type in a cell whose two diffusions are on the nets a and b,
+# in either order, so that extracted fingers are found as well as schematic ones
+proc meas::diffusion_devices {text cell type a b} {
+    set found {}
+    set names {}
+    set pair [lsort [string tolower [list $a $b]]]
+    foreach card [lrange [subckt_cards $text $cell] 1 end-1] {
+        if {![string match -nocase x* $card]} continue
+        set device [device $card]
+        set name [string tolower [dict get $device name]]
+        if {$name in $names} {
+            return -code error "cell $cell has device [dict get $device name] twice"
+        }
+        lappend names $name
+        if {![string match *$type [dict get $device model]]} continue
+        set nodes [string tolower [dict get $device nodes]]
+        if {[llength $nodes] != 4} {
+            return -code error "$type [dict get $device name] has [llength $nodes] nodes, 4 expected"
+        }
+        lassign $nodes d g s
+        if {[lsort [list $d $s]] ne $pair} continue
+        lappend found $device
+    }
+    if {[llength $found] == 0} {
+        return -code error "cell $cell has no $type between $a and $b"
+    }
+    return $found
+}
+
+# moves the diffusion on net of each named device onto newnet, and adds
+# newnet to the cell's ports
+proc meas::move_diffusions {text cell names net newnet} {
+    set cards [subckt_cards $text $cell]
+    set net [string tolower $net]
+    set existing [string tolower [concat {*}[lmap card $cards {lrange $card 1 end}]]]
+    if {[string tolower $newnet] in $existing} {
+        return -code error "net $newnet is already used in $cell"
+    }
+    set names [string tolower $names]
+    set edited [list "[lindex $cards 0] $newnet"]
+    set moved {}
+    foreach card [lrange $cards 1 end] {
+        set name [string tolower [lindex $card 0]]
+        if {$name in $names} {
+            regsub -all {\s*=\s*} $card = card
+            set nodes [string tolower [lrange $card 1 4]]
+            if {[lindex $nodes 0] eq $net} {
+                set card [lreplace $card 1 1 $newnet]
+            } elseif {[lindex $nodes 2] eq $net} {
+                set card [lreplace $card 3 3 $newnet]
+            } else {
+                return -code error "device [lindex $card 0] has no diffusion on $net"
+            }
+            lappend moved $name
+        }
+        lappend edited $card
+    }
+    foreach name $names {
+        if {$name ni $moved} {
+            return -code error "cell $cell has no device $name"
+        }
+    }
+
+    replace_subckt $text $cell $edited
+}
+
+# the text with one subcircuit's lines replaced by the given cards
+proc meas::replace_subckt {text cell cards} {
     set lines {}
     set inside 0
     foreach line [split $text \n] {
@@ -189,7 +260,7 @@ proc meas::split_gates {text cell loops reference} {
         if {!$inside && [string equal -nocase [lindex $words 0] .subckt]
                 && [string equal -nocase [lindex $words 1] $cell]} {
             set inside 1
-            lappend lines {*}$edited
+            lappend lines {*}$cards
         } elseif {$inside} {
             if {[string equal -nocase [lindex $words 0] .ends]} {
                 set inside 0
@@ -198,5 +269,5 @@ proc meas::split_gates {text cell loops reference} {
             lappend lines $line
         }
     }
-    dict create text [join $lines \n] devices $found
+    join $lines \n
 }

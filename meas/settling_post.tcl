@@ -6,14 +6,17 @@ dict with table {}
 
 set level [meas::logic_level]
 set connect [lindex [meas::edges $time $sar $level rise] 0]
-set end [lindex [meas::after_time [meas::phase_ends $time $p1 1e-9] $connect] 0]
+# the window ends 1 ns before the sar opens, its sampling instant, or before p1 ends if that
+# comes first, so the sar gate's own kick as it opens stays out of the final value
+set opened [lindex [meas::after_time [meas::edges $time $sar $level fall] $connect] 0]
+set end [expr {min([lindex [meas::after_time [meas::phase_ends $time $p1 1e-9] $connect] 0], $opened - 1e-9)}]
 lassign [meas::sample $time $vout [list $connect $end]] kicked final
 lassign [meas::sample $time $vocm [list $connect]] cm_start
 
 # held output, 2 ns before the sar connects
 lassign [meas::sample $time $vout [list [expr {$connect - 2e-9}]]] held
 
-# the window from connection to the end of p1
+# the window from connection to its end
 set inside [lmap t $time {expr {$t >= $connect && $t <= $end}}]
 proc window {values} {
     lmap value $values keep $::inside {if {$keep} {set value} else continue}

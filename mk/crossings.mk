@@ -29,3 +29,13 @@ r5-check: seq layout
 	rm -rf build/r5
 	$(SIGNOFF) sim $(CONFIG) loop_dm startup --corner $(CORNER) -j 2 --out $(R5_RUN)
 	tclsh scripts/r5_check.tcl $(R5_RUN)/spec/loop_dm/$(CORNER) $(R5_RUN)/spec/startup/$(CORNER)_rail_0
+
+# the long response record with and without the bench sar, at the corner of the dc gain's
+# margin; each run takes about half an hour
+DC_GAIN_CORNER ?= ss_1p08V_m20C
+
+.PHONY: dc-gain-sar
+
+dc-gain-sar: seq layout
+	$(SIGNOFF) sim $(CROSSING_CONFIG) response_long response_long_nosar --corner $(DC_GAIN_CORNER) \
+	    -j 2 --out build/dc_gain_sar

@@ -12,7 +12,7 @@ module olobiquad_model #(
     parameter real    GM_US       = 475.0,
     parameter real    COUT_FF     = 2667.0,
     parameter real    CIN_OTA_FF  = 497.0,
-    parameter real    SLEW_UA     = 79.3,
+    parameter real    SLEW_UA     = 39.65,
     parameter real    OFFSET_MV   = 0.0,
     parameter real    WIRE_VG_FF  = 20.0,
     parameter real    WIRE_V1_FF  = 51.0,
@@ -127,8 +127,9 @@ module olobiquad_model #(
         real beta, effective;
         beta = feedback / (feedback + shunt);
         effective = load + (1.0 - beta) * feedback;
+        // slew_ua is the current of one side, and the state is differential
         return settle(start, settled(q, feedback, shunt), effective / (beta * gm_us),
-                      slew_ua / effective, phase_ns);
+                      2.0 * slew_ua / effective, phase_ns);
     endfunction
 
     // virtual ground for node charge q and output v

@@ -27,7 +27,7 @@ foreach line [split [string trim [meas::read_text settings [file join $spec mode
         dict set settings [lindex $line 0] [meas::number [lindex $line 0] [lindex $line 1]]
     }
 }
-foreach name {ci1 cin cfb cd ci2 ca unit_ff gm_us cout_ff cin_ota_ff slew_ua} {
+foreach name {ci1 cin cfb cd ci2 ca unit_ff gm_us slew_ua} {
     if {![dict exists $settings $name]} {
         error "model.params has no $name"
     }
@@ -48,11 +48,9 @@ set total [dict get $result total_uv]
 puts [format "noise total %.1f uV rms at the output, differential" $total]
 puts [format "snr %.1f dB for a 0.8 Vpp differential sine" [expr {20.0 * log10(0.4 / sqrt(2.0) / ($total * 1e-6))}]]
 
-# ota2 in the sar phase: sar 2 pF, its own output and load, cfb sampling, and its input
-# capacitance seen through the feedback factor of ci2
-set c_in [expr {$cin_ota_ff * 1e-15}]
-set beta [expr {$ci2 * $unit / ($ci2 * $unit + $c_in)}]
-set c_le [expr {2e-12 + $cout_ff * 1e-15 + $cfb * $unit + $beta * $c_in}]
+# ota2 in the sar phase, load outside the ota only: the sar's 2 pF and cfb sampling the
+# output. its own output and input capacitance and its load units stay out
+set c_le [expr {2e-12 + $cfb * $unit}]
 set supply {}
 foreach log [glob -nocomplain -directory [file join $spec offset] -- ${corner}_sample_*/run.log] {
     lappend supply [printed $log idd_ua]
@@ -64,10 +62,12 @@ set i_sup [expr {[tcl::mathop::+ {*}$supply] / [llength $supply] * 1e-6}]
 set power [expr {1.2 * $i_sup}]
 set settle [expr {[printed [file join $spec settling $corner post.log] t_settle_ns] * 1e-9}]
 set gbw_le [expr {$gm_us * 1e-6 / (2.0 * acos(-1) * $c_le)}]
+# slew_ua is the current of one side, so this is the slew rate of one output
 set slew [expr {$slew_ua * 1e-6 / $c_le}]
 set step 0.8
-puts [format "c_le %.3f pF, beta %.3f, i_sup %.2f uA, t_s %.2f ns" [expr {$c_le * 1e12}] $beta [expr {$i_sup * 1e6}] [expr {$settle * 1e9}]]
-puts [format "gbw with c_le %.2f MHz, slew rate %.2f V/us" [expr {$gbw_le / 1e6}] [expr {$slew / 1e6}]]
+puts [format "c_le %.3f pF, i_sup %.2f uA, t_s %.2f ns" \
+    [expr {$c_le * 1e12}] [expr {$i_sup * 1e6}] [expr {$settle * 1e9}]]
+puts [format "gbw with c_le %.2f MHz, slew rate %.2f V/us a side" [expr {$gbw_le / 1e6}] [expr {$slew / 1e6}]]
 puts [format "FOMS %.2f MHz pF/uW" [expr {$c_le * 1e12 * $gbw_le / 1e6 / ($power * 1e6)}]]
 puts [format "FOML %.3f V/us pF/uW" [expr {$c_le * 1e12 * $slew / 1e6 / ($power * 1e6)}]]
 puts [format "FOM %.3g pF/(uW ns)" [expr {$c_le * 1e12 / ($power * 1e6 * $settle * 1e9)}]]

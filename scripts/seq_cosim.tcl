@@ -23,8 +23,17 @@ xbrst rst_n_b rst_n VDD VSS sg13g2_buf_1
 ain [clk_b rst_n_b] [clk_d rst_n_d] seq_in
 .model seq_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 
-aseq [clk_d rst_n_d] [hold_d ready_d] null seq_logic
+aseq [clk_d rst_n_d] [hold_q ready_q] null seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["@VVP@"]
+
+* rst_n low sets hold and clears ready asynchronously in the RTL, but Icarus sets its
+* inputs before the always blocks wait, so it misses the low rst_n at time zero, and
+* d_cosim holds both outputs at 0 until the first clock edge. The gates apply that reset
+* from power-up and pass the RTL's outputs unchanged once it has taken its reset.
+ahold [hold_q ~rst_n_d] hold_d seq_or
+.model seq_or d_or rise_delay=1p fall_delay=1p
+aready [ready_q rst_n_d] ready_d seq_and
+.model seq_and d_and rise_delay=1p fall_delay=1p
 
 * registered outputs driven by kit buffers
 aout [hold_d ready_d] [hold_a ready_a] seq_out

@@ -80,7 +80,9 @@ proc runs::settling {path final kick tau {held_offset 0.0}} {
 }
 
 # two common modes decaying to 0.6 V with their own time constants
-proc runs::startup {path tau1 tau2 size cycles {vg_error 0.0} {release 25.25e-6}} {
+# integrator 2's virtual ground moves to vg_error from vcmi after release, at once or with
+# time constant vg_tau (negative for a growing departure)
+proc runs::startup {path tau1 tau2 size cycles {vg_error 0.0} {release 25.25e-6} {vg_tau 0.0}} {
     variable period
     variable vdd
     set rows {}
@@ -92,12 +94,32 @@ proc runs::startup {path tau1 tau2 size cycles {vg_error 0.0} {release 25.25e-6}
 
         # after release, integrator 2's virtual ground sits off vcmi and one follower drops 50 mV
         set after [expr {$t >= $release}]
-        set vg2 [expr {0.37 + $after * $vg_error}]
+        set vg2 [expr {0.37 + $after * [vg_departure $vg_error $vg_tau [expr {$t - $release}]]}]
         set vsd [expr {0.2 - $after * 0.05}]
         lappend rows [list $t [expr {0.6 + $size * exp(-$t / $tau1)}] [expr {0.6 + $size * exp(-$t / $tau2)}] \
             0.37 $vg2 $p1 $p2 0.37 $hold 0.2 0.2 $vsd 0.3]
     }
     write $path {time cm1 cm2 vgcm1 vgcm2 p1 p2 vcmi hold vsd11 vsd12 vsd21 vsd22} $rows
+}
+
+proc runs::vg_departure {size tau elapsed} {
+    if {$tau == 0.0} {
+        return $size
+    }
+    expr {$size * (1.0 - exp(-$elapsed / $tau))}
+}
+
+# the common modes alone, as the ramped start-up testbench writes them
+proc runs::startup_ramp {path tau1 tau2 size cycles {start 0.0}} {
+    variable period
+    set rows {}
+    for {set n 0} {$n <= $cycles * 50} {incr n} {
+        set t [expr {$n * $period / 50}]
+        set elapsed [expr {max(0.0, $t - $start)}]
+        lappend rows [list $t [expr {0.6 + $size * exp(-$elapsed / $tau1)}] \
+            [expr {0.6 + $size * exp(-$elapsed / $tau2)}] [p1 $t] [p1 [expr {$t + $period / 2}]]]
+    }
+    write $path {time cm1 cm2 p1 p2} $rows
 }
 
 # a tone through a gain and a delay, ready from a given time

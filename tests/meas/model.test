@@ -13,7 +13,7 @@ proc near {value expected tol} {
 }
 
 set settings {phase_ns 240 ci1 41 cin 3 cfb 3 cd 4 ci2 53 ca 3 unit_ff 47.9 gm_us 475 cout_ff 2667
-    cin_ota_ff 497 slew_ua 79.3 offset_mv 0.0}
+    cin_ota_ff 497 slew_ua 39.65 offset_mv 0.0}
 set gain {{-0.6 45.6} {0.0 60.1} {0.6 45.6}}
 
 # gains that an OTA of 500 uS and 2.5 pF shows at 1 MHz, alone and with 1 pF more
@@ -60,6 +60,51 @@ test drive-2.3 {garbled gain} -body {
     meas::ota_drive 1e6 28.3x $loaded 1e-12
 } -returnCodes error -result {gain_own is not a finite number: "28.3x"}
 
+test side-1.1 {slew current of a side from the slower edge} -body {
+    near [meas::side_current 24.3e6 30.1e6 3.27e-12] [expr {24.3e6 / 2.0 * 3.27e-12}] 1e-15
+} -result ok
+
+test side-1.2 {either edge may be the slower} -body {
+    expr {[meas::side_current 30.1e6 24.3e6 3.27e-12] == [meas::side_current 24.3e6 30.1e6 3.27e-12]}
+} -result 1
+
+test side-2.1 {garbled slope} -body {
+    meas::side_current 24.3e6 30.1x 3.27e-12
+} -returnCodes error -result {fall is not a finite number: "30.1x"}
+
+test side-2.2 {an edge that never moved} -body {
+    meas::side_current 0 30.1e6 3.27e-12
+} -returnCodes error -result {rise must be positive, not 0}
+
+test side-2.3 {no load} -body {
+    meas::side_current 24.3e6 30.1e6 -1e-12
+} -returnCodes error -result {load must be positive, not -1e-12}
+
+proc sizes {loads output} {
+    lmap size [dict get $loads $output] {format "%.4g %.4g" {*}[lmap x $size {expr {$x * 1e6}}]}
+}
+
+test loads-1.1 {capacitors from each output to a supply, either node first} -body {
+    set loads [meas::output_loads [meas::read_text netlist [file join $cases loads.spice]] \
+        olobiquad_ota {outp outn} {vss vdd}]
+    list [sizes $loads outp] [sizes $loads outn]
+} -result {{{23.35 23.35} {10 5}} {{23.35 23.35}}}
+
+test loads-1.2 {an ota without its own load} -body {
+    meas::output_loads [meas::read_text netlist [file join $cases loads_unloaded.spice]] \
+        olobiquad_ota {outp outn} {vss vdd}
+} -result {outp {} outn {}}
+
+test loads-2.1 {load capacitor without its length} -body {
+    meas::output_loads [meas::read_text netlist [file join $cases loads_garbled.spice]] \
+        olobiquad_ota {outp outn} {vss vdd}
+} -returnCodes error -result {capacitor xcln_1 has no l}
+
+test loads-2.2 {netlist without the cell} -body {
+    meas::output_loads [meas::read_text netlist [file join $cases loads.spice]] \
+        olobiquad_bias {outp outn} {vss vdd}
+} -returnCodes error -result {netlist has no subcircuit olobiquad_bias}
+
 test settings-1.1 {every setting and the gain table, in order} -body {
     meas::model_settings $settings $gain
 } -result {phase_ns 240
@@ -73,7 +118,7 @@ unit_ff 47.9
 gm_us 475
 cout_ff 2667
 cin_ota_ff 497
-slew_ua 79.3
+slew_ua 39.65
 offset_mv 0
 gain -0.6 45.6
 gain 0 60.1

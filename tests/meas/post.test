@@ -142,13 +142,55 @@ test startup-order {the slower common mode is picked, in either order} -body {
         [near [dict get [post startup_post.tcl $second] cm_settle_us] $slow 0.26]
 } -result {ok ok}
 
-test startup-vg-known {a virtual ground 4 mV below vcmi after release reads 4 mV, the other 0} -body {
+test startup-vg-known {a virtual ground 4 mV below vcmi after release reads 4 mV, the other 0, neither moving} -body {
     set folder [fresh vgknown]
     runs::startup [file join $folder startup.txt] 1e-6 1e-6 0.6 80 -0.004
     set figures [post_all startup_post.tcl $folder]
     list [near [lindex [dict get $figures vg_cm_err_mv] 0] 0.0 1e-6] \
-        [near [lindex [dict get $figures vg_cm_err_mv] 1] 4.0 1e-6]
-} -result {ok ok}
+        [near [lindex [dict get $figures vg_cm_err_mv] 1] 4.0 1e-6] \
+        [near [lindex [dict get $figures vg_cm_rise_mv] 1] 0.0 1e-6]
+} -result {ok ok ok}
+
+# integrator 2's virtual ground after a release at 25.25 us, at a phase end
+proc vg_at {size tau t} {
+    runs::vg_departure $size $tau [expr {$t - 25.25e-6}]
+}
+
+# the last ends of p1 and p2 in an 80-cycle record, and the change over 10 cycles before each
+proc vg_rise {size tau} {
+    set rises [lmap t {39.993e-6 39.743e-6} {
+        expr {abs([vg_at $size $tau $t] - [vg_at $size $tau [expr {$t - 5e-6}]]) * 1e3}
+    }]
+    tcl::mathfunc::max {*}$rises
+}
+
+# the phase whose last end shows the larger rise
+proc phase_of_rise {size tau} {
+    lassign [lmap t {39.993e-6 39.743e-6} {
+        expr {abs([vg_at $size $tau $t] - [vg_at $size $tau [expr {$t - 5e-6}]])}
+    }] p1 p2
+    expr {$p1 > $p2 ? "p1" : "p2"}
+}
+
+test startup-vg-settling {a virtual ground still creeping reads its last value and its rise over the last 10 cycles} -body {
+    set folder [fresh vgcreep]
+    runs::startup [file join $folder startup.txt] 1e-6 1e-6 0.6 80 -0.004 25.25e-6 5e-6
+    set figures [post_all startup_post.tcl $folder]
+    list [near [lindex [dict get $figures vg_cm_err_mv] 1] [expr {-1e3 * [vg_at -0.004 5e-6 39.993e-6]}] 1e-4] \
+        [near [lindex [dict get $figures vg_cm_rise_mv] 1] [vg_rise -0.004 5e-6] 1e-4] \
+        [near [lindex [dict get $figures vg_cm_rise_mv] 0] 0.0 1e-9]
+} -result {ok ok ok}
+
+test startup-vg-rise-order {the larger rise of the two phases is picked, whichever phase ends later} -body {
+    set first [fresh vgdecay]
+    set second [fresh vggrow]
+    runs::startup [file join $first startup.txt] 1e-6 1e-6 0.6 80 -0.004 25.25e-6 3e-6
+    runs::startup [file join $second startup.txt] 1e-6 1e-6 0.6 80 -0.0001 25.25e-6 -3e-6
+    set decaying [lindex [dict get [post_all startup_post.tcl $first] vg_cm_rise_mv] 1]
+    set growing [lindex [dict get [post_all startup_post.tcl $second] vg_cm_rise_mv] 1]
+    list [near $decaying [vg_rise -0.004 3e-6] 1e-4] [near $growing [vg_rise -0.0001 -3e-6] 0.005] \
+        [phase_of_rise -0.004 3e-6] [phase_of_rise -0.0001 -3e-6]
+} -result {ok ok p2 p1}
 
 test startup-vg-before-release {an error during hold does not count} -body {
     set folder [fresh vghold]
@@ -169,6 +211,44 @@ test startup-unsettled {a common mode still off at the end fails} -body {
     runs::startup [file join $folder startup.txt] 1e-6 30e-6 0.6 80
     post startup_post.tcl $folder
 } -returnCodes error -match glob -result {*still more than*}
+
+test startup-ramp-order {the ramped start-up picks the slower common mode, in either order} -body {
+    set first [fresh rampfirst]
+    set second [fresh rampsecond]
+    runs::startup_ramp [file join $first startup_ramp.txt] 1e-6 2e-6 0.6 44 10e-6
+    runs::startup_ramp [file join $second startup_ramp.txt] 2e-6 1e-6 0.6 44 10e-6
+    set slow [expr {10.0 + 2.0 * log(0.6 / 0.01)}]
+    list [near [dict get [post startup_ramp_post.tcl $first] cm_settle_us] $slow 0.26] \
+        [near [dict get [post startup_ramp_post.tcl $second] cm_settle_us] $slow 0.26]
+} -result {ok ok}
+
+test startup-ramp-errors {the final error of each common mode} -body {
+    set folder [fresh ramperrors]
+    runs::startup_ramp [file join $folder startup_ramp.txt] 1e-6 2e-6 -0.3 44 10e-6
+    set figures [post startup_ramp_post.tcl $folder]
+    list [near [dict get $figures cm1_err_mv] [expr {-300.0 * exp(-12.0 / 1.0)}] 1e-3] \
+        [near [dict get $figures cm2_err_mv] [expr {-300.0 * exp(-12.0 / 2.0)}] 1e-2]
+} -result {ok ok}
+
+test startup-ramp-unsettled {a common mode still off at the end of the ramped record fails} -body {
+    set folder [fresh rampunsettled]
+    runs::startup_ramp [file join $folder startup_ramp.txt] 1e-6 30e-6 0.6 44 10e-6
+    post startup_ramp_post.tcl $folder
+} -returnCodes error -match glob -result {*still more than*}
+
+test startup-ramp-missing {a ramped run folder without its table fails} -body {
+    post startup_ramp_post.tcl [fresh rampmissing]
+} -returnCodes error -match glob -result {*does not exist*}
+
+test startup-ramp-garbled {a ramped table with a word in it fails} -body {
+    set folder [fresh rampgarbled]
+    set path [file join $folder startup_ramp.txt]
+    runs::startup_ramp $path 1e-6 2e-6 0.6 44 10e-6
+    set fd [open $path a]
+    puts $fd "2.2e-05 0.6 0.6 oops 0.0"
+    close $fd
+    post startup_ramp_post.tcl $folder
+} -returnCodes error -match glob -result {*not a number*}
 
 test function-known {a tone 0.3 db down reads 0.037 db under the ideal} -body {
     set folder [fresh tone]

@@ -34,7 +34,7 @@ feedback is switched-capacitor.
 | clk | input | 2 MHz, the rising edge starts phase 1 |
 | rst_n | input | active-low reset, asserted from power-up until the supplies and clock are up; asynchronous assert, synchronised release |
 | ibias | input | 10 uA into the block |
-| vcm | input | 0.6 V signal and output common mode |
+| vcm | input | 0.6 V signal and output common mode; the filter switches about 0.9 pF onto it in phase 2 and 0.6 pF in phase 1, and every testbench drives it through 100 ohm |
 | inp, inn | input | vcm +- 0.2 V |
 | outp, outn | output | vcm +- 0.2 V, valid at the end of phase 1 |
 | sar | output | SAR sampling-switch drive, high inside phase 1 |
@@ -43,43 +43,53 @@ feedback is switched-capacitor.
 ## Results
 
 Every figure below is from the `.ci/run` sign-off run on a clean clone on 2026-12-24 on commit
-98fe985 (SIGNOFF PASS for `signoff/olobiquad.toml` and for `signoff/olobiquad_ota.toml`). The
-OTA is simulated from its extracted layout in every testbench. The bias block, the clock
-generator, the switched-capacitor network and the transmission gates are schematic with
-estimated wire loads, and the sequencer's RTL is co-simulated. THD comes from the real-number
-model with the parameters characterised at each corner. The worst value over the printed cases
-is given. `doc/datasheet.rst` has the full table, the curves, a noise estimate and the area.
+158cc60 (SIGNOFF OPEN for `signoff/olobiquad.toml`, with the two rows of the pending list
+unmet, and SIGNOFF PASS for `signoff/olobiquad_ota.toml`). The OTA is simulated from its extracted layout in every testbench. The bias
+block, the clock generator, the switched-capacitor network and the transmission gates are
+schematic with estimated wire loads, and the sequencer's RTL is co-simulated. THD comes from the
+real-number model with the parameters characterised at each corner. The worst value over the
+printed cases is given. `doc/datasheet.rst` has the full table, the curves, a noise estimate and
+the area.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m20C | ss_1p08V_85C | ff_1p32V_m20C |
 |---|---|---|---|---|---|
-| settling, 0.1% after the SAR connects (ns) | 200 max (150 stretch) | 65.0 | 80.1 | 87.3 | 49.8 |
-| gain at 20 kHz relative to DC (dB) | -3.0 +- 0.4 | -3.052 | -3.026 | -3.049 | -3.051 |
-| DC gain (dB) | +- 0.1 | -0.012 | -0.007 | -0.010 | -0.013 |
-| function, 10 kHz gain error (dB) | +- 0.2, typical only | -0.030 | | | |
-| OTA offset sigma, 50 samples (mV) | 2 max (1 stretch), typical only | 0.96 | | | |
-| output common mode under mismatch, mean and three sigma (mV) | +- 10, typical only | -8.5 | | | |
-| differential phase margin, four cases (deg) | 55 min | 63.2 | 66.7 | 65.5 | 60.9 |
-| common-mode phase margin, four cases (deg) | 55 min | 88.2 | 87.7 | 88.3 | 88.3 |
-| follower loop phase margin, both sides (deg) | 45 min | 52.1 | 53.1 | 53.1 | 51.1 |
-| output common mode within 10 mV, either rail (us) | 20 max | 4.00 | 0.51 | 5.07 | 3.59 |
-| virtual grounds from vcmi after hold, either rail (mV) | 10 max | 2.9 | 1.9 | 5.5 | 1.6 |
-| supply current of vdd (uA) | 300 max, typical only | 210.7 | | | |
-| THD, 0.8 Vpp differential at 2 kHz, model (dB) | -60 max | -94.3 | -86.2 | -69.5 | -103.5 |
-| model minus transistors at 20 kHz (dB) | +- 0.2 | 0.001 | -0.016 | -0.012 | 0.007 |
+| settling, 0.1% after the SAR connects (ns) | 200 max (150 stretch) | 69.9 | 83.0 | 95.8 | 46.9 |
+| gain at 20 kHz relative to DC (dB) | -3.0 +- 0.4 | -3.046 | -3.077 | -3.057 | -3.039 |
+| DC gain (dB) | +- 0.1 | -0.013 | +0.001 | -0.013 | -0.012 |
+| function, 10 kHz gain error (dB) | +- 0.2, typical only | -0.027 | | | |
+| OTA offset sigma, 50 samples (mV) | 2 max (1 stretch), typical only | 1.24 | | | |
+| output common mode under mismatch, mean and three sigma (mV) | +- 10 | 8.4 | 8.5 | 8.9 | -8.2 |
+| output common mode of the clocked circuit, no mismatch (mV) | +- 10 | -0.64 | 0.10 | -0.56 | -1.15 |
+| differential phase margin, four cases (deg) | 55 min | 62.2 | 66.7 | 65.1 | 58.4 |
+| common-mode phase margin, four cases (deg) | 55 min | 88.2 | 87.8 | 88.2 | 88.3 |
+| follower loop phase margin, both sides (deg) | 45 min | 58.6 | 58.7 | 58.1 | 59.2 |
+| output common mode within 10 mV, either rail (us) | 20 max | 4.55 | 3.59 | 4.63 | 4.38 |
+| the same with the supplies ramped over 10 us (us) | 20 max | 8.03 | 9.12 | 8.04 | 7.08 |
+| virtual grounds from vcmi after hold, either rail (mV) | 10 max | 1.9 | 0.9 | 1.2 | 3.1 |
+| supply current of vdd (uA) | 300 max (150 budget), typical only | 89.4 | | | |
+| static current of one OTA (uA) | 50 max, typical only | 27.7 | | | |
+| peak current at the load against static current | 1.5 min (2 at typical) | 2.56 | 2.46 | 2.07 | 2.77 |
+| least Vds - Vdsat of the output stacks (mV) | 50 min | 61.6 | -2.6 | -81.4 | 70.4 |
+| OTA gain at rest (dB) | 60 min | 60.6 | 61.5 | 57.8 | 63.4 |
+| OTA gain at +-0.4 V differential output (dB) | 50 min | 60.4 | 60.2 | 52.3 | 63.2 |
+| THD, 0.8 Vpp differential at 2 kHz, model (dB) | -60 max | -110.2 | -97.7 | -79.8 | -112.1 |
+| model minus transistors at 20 kHz (dB) | +- 0.2 | -0.005 | -0.007 | 0.007 | -0.002 |
 | sar drive margin to p2 (ns) | 1 min | 4.08 | 5.90 | 6.76 | 2.67 |
-| non-overlap of p1 and p2 (ns) | 2 to 10 | 4.09 | 5.95 | 6.80 | 2.67 |
+| non-overlap of p1 and p2, both edges (ns) | 2 to 10 | 4.09 to 4.15 | 5.95 to 6.04 | 6.80 to 6.90 | 2.67 to 2.71 |
 | p1d, p2d after p1, p2 (ns) | 1 min | 3.01 | 4.38 | 5.09 | 1.93 |
 
 The sequencer's testbench around the model found no failure and its reset test no unknown
 output. Routed by OpenROAD, the sequencer has 398.6 ns of setup slack and 0.155 ns of hold slack
 at the slow and fast corners with a 5% derate, and no route violation. The drawn OTA passes DRC
-and LVS, holds its differential phase margin on its own configuration, and covers 23,217 um2. The
-offset sigma of the extracted OTA is lower than the schematic's 1.34 mV at the same seeds,
-because every extracted finger draws its own mismatch, so the schematic's figure stands as the
-design figure and the 1 mV stretch goal stays listed. The four planted faults (an output short
-with swapped enables, a quad well tied to vdd, a cascode bias diode drawn too long and a hold
-count one short) are each caught. The run needed 7,370 s of ngspice time against a budget of
-8,000 s, and no simulation took more than 659 s. The open items are listed in `signoff/pending`.
+and LVS, holds its differential phase margin on its own configuration, and covers 19,609 um2.
+The offset sigma is an estimate from 50 samples with about 10% standard error (1.76 mV on the
+schematic at the same seeds), and the 1 mV stretch goal stays listed. Against a class-A folded
+cascode that settles the filter in the same time at ss_1p08V_85C, the OTA draws 37.6% of the
+static current (`make compare`, in `doc/design_notes.rst`). The four planted faults (an output
+short with swapped enables, a quad well tied to vdd, the vbcm replica's CMFB sink drawn narrow,
+which fails THD at -55.9 dB, and a hold count one short) are each caught. The run needed
+12,524 s of ngspice time, over its budget of 7,000 s, and the function testbench took 1,114 s;
+that and the other open items are listed in `signoff/pending`.
 
 ## Use
 
@@ -93,6 +103,11 @@ the sequencer's testbench around the real-number model and its reset test in Ica
 places and routes the sequencer with OpenROAD, and `make seq-check` simulates the synthesised
 sequencer on the kit's cells and compares it with the RTL edge by edge. `make datasheet-plots`
 and `make datasheet-figures` make the datasheet's curves and estimates from the last sign-off run.
+`make compare` sets the filter's settling at ss_1p08V_85C and the OTA's static current with the
+project's OTA against the same with a class-A folded-cascode reference in its place. `make
+symmetry` compares the extracted wiring capacitance of the OTA's two halves, and `make
+dc-gain-sar` runs the response record held long enough for its DC gain to settle, with and
+without the bench SAR.
 
 The project needs `signoff`, the sign-off tool of this design flow, with ngspice 45 (with its
 Icarus co-simulation library), Icarus Verilog, Yosys and Tcl 8.6 with tcllib, and the IHP SG13G2
@@ -110,7 +125,7 @@ is on the pending list.
 | model | the real-number SystemVerilog model of the filter |
 | flow | the sequencer's OpenROAD flow settings and constraints |
 | layout | the Magic script that draws the OTA, and its picture script |
-| design | a design-time configuration for the crossings and device probes, outside sign-off |
+| design | design-time configurations for the crossings, the device probes and the class-A reference, its OTA and its idle-current testbench, outside sign-off |
 | benches | ngspice testbenches, one for each row of the limits |
 | meas | Tcl measurements that the testbenches run on their waveforms |
 | tests | tcltest suites and their cases |
