@@ -30,21 +30,22 @@ xmp4 fdr gq vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=0 ad=0 ps=0 pd=0
 xmp4c dr vbpc fdr vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
 xmdr dr dr vss vss sg13_lv_nmos w=6u l=0.75u ng=2 as=0 ad=0 ps=0 pd=0
 
-* pmos mirror replica, fed from the diode copy as in the ota
+* pmos mirror replica, fed from the diode copy as in the ota, with the ota's fingers
 xmnmr hr dr vss vss sg13_lv_nmos w=6u l=0.75u ng=2 as=0 ad=0 ps=0 pd=0
-xmnhr gr vbnc hr vss sg13_lv_nmos w=20u l=0.5u ng=4 as=0 ad=0 ps=0 pd=0
-xmper gr vbpc er vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=0 ad=0 ps=0 pd=0
-xmpdr er gr vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=0 ad=0 ps=0 pd=0
+xmnhr gr vbnc hr vss sg13_lv_nmos w=20u l=0.5u ng=2 as=0 ad=0 ps=0 pd=0
+xmper gr vbpc er vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=0 ad=0 ps=0 pd=0
+xmpdr er gr vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
 
 * output branch replica
+* fingers as the ota's, whose finger width sets the threshold voltage that the replica copies
 * a follower ties the sink gate to the replica's output one gate-source voltage lower, so the
 * replica's cascodes sit nearer the ota's drain voltages than with the sink gate on the output
-xmpsr ar gr vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=3 as=0 ad=0 ps=0 pd=0
-xmpfr ar vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=0 ad=0 ps=0 pd=0
-xmpcr cr vbpc ar vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=0 ad=0 ps=0 pd=0
-xmncr cr vbnc br vss sg13_lv_nmos w=60u l=0.75u ng=12 as=0 ad=0 ps=0 pd=0
+xmpsr ar gr vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
+xmpfr ar vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=0 ad=0 ps=0 pd=0
+xmpcr cr vbpc ar vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=0 ad=0 ps=0 pd=0
+xmncr cr vbnc br vss sg13_lv_nmos w=60u l=0.75u ng=6 as=0 ad=0 ps=0 pd=0
 xmnsr br dr vss vss sg13_lv_nmos w=7.5u l=0.75u ng=2 as=0 ad=0 ps=0 pd=0
-xmcmr br vbcm vss vss sg13_lv_nmos w=24u l=2u ng=6 as=0 ad=0 ps=0 pd=0
+xmcmr br vbcm vss vss sg13_lv_nmos w=24u l=2u ng=4 as=0 ad=0 ps=0 pd=0
 xmsfr vdd cr vbcm vss sg13_lv_nmos w=4u l=1u ng=1 as=0 ad=0 ps=0 pd=0
 xmsfk vbcm vbn vss vss sg13_lv_nmos w=8u l=10u ng=2 as=0 ad=0 ps=0 pd=0
 * the follower and its output cap add a pole to the replica's loop, so cr carries the dominant one

@@ -5,36 +5,36 @@ box values 0 0 0 0
 
 # devices as in the schematic: total w and l in um, fingers, and drain gate source bulk
 set devices {
-    xmf1  pmos 32   0.5  8  {y1 inp x1 x1}
-    xmf2  pmos 32   0.5  8  {y2 inn x2 x2}
+    xmf1  pmos 32   0.5  4  {y1 inp x1 x1}
+    xmf2  pmos 32   0.5  4  {y2 inn x2 x2}
     xmsh1 pmos 1    0.13 1  {x1 y1 vdd vdd}
     xmsh2 pmos 1    0.13 1  {x2 y2 vdd vdd}
     xmk1  nmos 4    10   1  {y1 vbn vss vss}
     xmk2  nmos 4    10   1  {y2 vbn vss vss}
-    xm1   pmos 32   0.5  8  {d1 inn x1 x1}
-    xm2   pmos 32   0.5  8  {d2 inp x2 x2}
+    xm1   pmos 32   0.5  4  {d1 inn x1 x1}
+    xm2   pmos 32   0.5  4  {d2 inp x2 x2}
     xmd1  nmos 6    0.75 2  {d1 d1 vss vss}
     xmd2  nmos 6    0.75 2  {d2 d2 vss vss}
     xmnm1 nmos 6    0.75 2  {h1 d1 vss vss}
     xmnm2 nmos 6    0.75 2  {h2 d2 vss vss}
-    xmnh1 nmos 20   0.5  4  {g1 vbnc h1 vss}
-    xmnh2 nmos 20   0.5  4  {g2 vbnc h2 vss}
-    xmpe1 pmos 20   0.5  4  {g1 vbpc e1 vdd}
-    xmpe2 pmos 20   0.5  4  {g2 vbpc e2 vdd}
-    xmpd1 pmos 10   0.5  2  {e1 g1 vdd vdd}
-    xmpd2 pmos 10   0.5  2  {e2 g2 vdd vdd}
-    xmpsp pmos 12.5 0.5  3  {ap g1 vdd vdd}
-    xmpfp pmos 16   1    4  {ap vbp vdd vdd}
-    xmpcp pmos 40   0.5  8  {outp vbpc ap vdd}
-    xmncp nmos 60   0.75 12 {outp vbnc bp vss}
+    xmnh1 nmos 20   0.5  2  {g1 vbnc h1 vss}
+    xmnh2 nmos 20   0.5  2  {g2 vbnc h2 vss}
+    xmpe1 pmos 20   0.5  2  {g1 vbpc e1 vdd}
+    xmpe2 pmos 20   0.5  2  {g2 vbpc e2 vdd}
+    xmpd1 pmos 10   0.5  1  {e1 g1 vdd vdd}
+    xmpd2 pmos 10   0.5  1  {e2 g2 vdd vdd}
+    xmpsp pmos 12.5 0.5  1  {ap g1 vdd vdd}
+    xmpfp pmos 16   1    2  {ap vbp vdd vdd}
+    xmpcp pmos 40   0.5  4  {outp vbpc ap vdd}
+    xmncp nmos 60   0.75 6  {outp vbnc bp vss}
     xmnsp nmos 7.5  0.75 2  {bp d2 vss vss}
-    xmcmp nmos 24   2    6  {bp cmfb vss vss}
-    xmpsn pmos 12.5 0.5  3  {an g2 vdd vdd}
-    xmpfn pmos 16   1    4  {an vbp vdd vdd}
-    xmpcn pmos 40   0.5  8  {outn vbpc an vdd}
-    xmncn nmos 60   0.75 12 {outn vbnc bn vss}
+    xmcmp nmos 24   2    4  {bp cmfb vss vss}
+    xmpsn pmos 12.5 0.5  1  {an g2 vdd vdd}
+    xmpfn pmos 16   1    2  {an vbp vdd vdd}
+    xmpcn pmos 40   0.5  4  {outn vbpc an vdd}
+    xmncn nmos 60   0.75 6  {outn vbnc bn vss}
     xmnsn nmos 7.5  0.75 2  {bn d1 vss vss}
-    xmcmn nmos 24   2    6  {bn cmfb vss vss}
+    xmcmn nmos 24   2    4  {bn cmfb vss vss}
 }
 
 # transmission gates: a b en enb, drawn as NAME.n and NAME.p
@@ -547,7 +547,7 @@ row [halves {dummy xmncp*} {xmnh1*}]
 
 # cmfb sinks in two mirrored segments, so that bp and bn share one centroid and
 # each has two fingers at a diffusion end
-row [full {xmcmp xmcmn*2 xmcmp*2 xmcmn} {xmcmn xmcmp*2 xmcmn*2 xmcmp}]
+row [full {xmcmp xmcmn*2 xmcmp} {xmcmn xmcmp*2 xmcmn}]
 
 # nmos diodes with their copies about one centroid
 # the output copies are wider a finger, so they stand in segments of their own at the row ends
