@@ -20,7 +20,19 @@ vpren pren 0 0.6
 * hold falls about 25.3 us in, then 20 cycles of filtering
 .tran 5n 36u uic
 .control
+* the common mode settles in the first 10 us at every corner and is then held flat by the
+* cleared integrators until hold falls, so 10 us to 24.5 us run at a charge tolerance of 1 pc
+* and the rest at the sign-off options' 1 fc (design notes, the start-up window); delete all
+* drops each stop, or resume would stop at once
+stop when time > 10u
 run
+delete all
+option chgtol=1e-12
+stop when time > 24.5u
+resume
+delete all
+option chgtol=1e-15
+resume
 let cm1 = (v(xdut.v1p) + v(xdut.v1n)) / 2
 let cm2 = (v(outp) + v(outn)) / 2
 let vgcm1 = (v(xdut.vg1p) + v(xdut.vg1n)) / 2

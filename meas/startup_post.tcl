@@ -9,9 +9,19 @@ foreach name {cm1 cm2} error $errors {
 }
 meas::figure cm_settle_us [expr {$settled * 1e6}]
 
+# the deck runs from 10 us to 24.5 us at a charge tolerance of 1 pC, so the settling time and
+# the filtering record must both lie outside that span
+set coarse {10e-6 24.5e-6}
+if {$settled > [lindex $coarse 0]} {
+    return -code error "the common mode settles at $settled s, inside the run at 1 pC from [lindex $coarse 0] s"
+}
+
 # filtering after hold, one cycle after its release
 set ends [lsort -real [concat [meas::phase_ends $time $p1] [meas::phase_ends $time $p2]]]
 set release [lindex [meas::edges $time $hold [meas::logic_level] fall] 0]
+if {$release < [lindex $coarse 1]} {
+    return -code error "hold falls at $release s, inside the run at 1 pC that ends at [lindex $coarse 1] s"
+}
 set filtering [meas::after_time $ends [expr {$release + 500e-9}]]
 if {[llength $filtering] < 40} {
     return -code error "only [llength $filtering] phase ends after hold is released, 40 needed"

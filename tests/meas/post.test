@@ -76,6 +76,12 @@ test response-inverted {an inverted output is refused} -body {
     post response_post.tcl $folder
 } -returnCodes error -match glob -result {*inverted*}
 
+test response-release-coarse {a release inside the deck's first 24.5 us at 1 pC is refused} -body {
+    set folder [fresh early]
+    runs::response [file join $folder response.txt] $model 40 70 160 -0.2 0.2 0.0
+    post response_post.tcl $folder
+} -returnCodes error -match glob -result {*hold falls*inside the run at 1 pC*}
+
 test response-missing {a run folder without its table fails} -body {
     post response_post.tcl [fresh missing]
 } -returnCodes error -match glob -result {*response.txt*}
@@ -135,12 +141,24 @@ test settling-stack {the least drop of each output-stack device inside the windo
 test startup-order {the slower common mode is picked, in either order} -body {
     set first [fresh first]
     set second [fresh second]
-    runs::startup [file join $first startup.txt] 1e-6 3e-6 0.6 80
-    runs::startup [file join $second startup.txt] 3e-6 1e-6 0.6 80
-    set slow [expr {3.0 * log(0.6 / 0.01)}]
+    runs::startup [file join $first startup.txt] 1e-6 1.5e-6 0.6 80
+    runs::startup [file join $second startup.txt] 1.5e-6 1e-6 0.6 80
+    set slow [expr {1.5 * log(0.6 / 0.01)}]
     list [near [dict get [post startup_post.tcl $first] cm_settle_us] $slow 0.26] \
         [near [dict get [post startup_post.tcl $second] cm_settle_us] $slow 0.26]
 } -result {ok ok}
+
+test startup-settle-coarse {a common mode that settles inside the deck's span at 1 pC is refused} -body {
+    set folder [fresh slowcm]
+    runs::startup [file join $folder startup.txt] 1e-6 3e-6 0.6 80
+    post startup_post.tcl $folder
+} -returnCodes error -match glob -result {*settles at*inside the run at 1 pC*}
+
+test startup-release-coarse {a release inside the deck's span at 1 pC is refused} -body {
+    set folder [fresh earlyhold]
+    runs::startup [file join $folder startup.txt] 1e-6 1e-6 0.6 80 0.0 20e-6
+    post startup_post.tcl $folder
+} -returnCodes error -match glob -result {*hold falls*inside the run at 1 pC*}
 
 test startup-vg-known {a virtual ground 4 mV below vcmi after release reads 4 mV, the other 0, neither moving} -body {
     set folder [fresh vgknown]
