@@ -77,14 +77,12 @@ xside1 vdd vss fvf_case probe1=1
 xside2 vdd vss fvf_case probe2=1
 
 .control
-set noaskquit
+@CONTROL@.endc
 
-* voltage injection
-alterparam vinj=1
-alterparam iinj=0
-reset
-op
-foreach k 1 2
+.end
+}
+# operating point of each side, then the loop of its follower
+set op_text {foreach k 1 2
   let vout_mv = (v(xside{$k}.outp)-v(xside{$k}.outn))*1000
   let vin = (v(xside{$k}.inp)+v(xside{$k}.inn))/2
   echo "out_dm_mv_side$k = $&vout_mv"
@@ -94,74 +92,15 @@ foreach k 1 2
   echo "y_side$k = $&vy"
   echo "x_side$k = $&vx"
 end
-ac dec 40 1k 100g
-set plotv = $curplot
-foreach k 1 2
-  let vx_$k = v(xside{$k}.s{$k})
-  let iv_$k = i(v.xside{$k}.vp{$k})
-end
-
-* current injection
-alterparam vinj=0
-alterparam iinj=1
-reset
-ac dec 40 1k 100g
-
-foreach k 1 2
-  let vx1 = {$plotv}.vx_$k
-  let iv1 = {$plotv}.iv_$k
-  let vx2 = v(xside{$k}.s{$k})
-  let iv2 = i(v.xside{$k}.vp{$k})
-  let loopgain = -1/(1-1/(2*(iv1*vx2-vx1*iv2)+vx1+iv2))
-  let gain_db = db(loopgain)
-  let phase_deg = cph(loopgain)*180/pi
-  let f = real(frequency)
-  let n = length(f)
-  let j = 1
-  let ugf = -1
-  let pm = -999
-  while j < n
-    if gain_db[j] < 0
-      if gain_db[j-1] >= 0
-        let a = gain_db[j-1]/(gain_db[j-1]-gain_db[j])
-        let ugf = exp(ln(f[j-1])+a*(ln(f[j])-ln(f[j-1])))
-        let pm = 180+phase_deg[j-1]+a*(phase_deg[j]-phase_deg[j-1])
-        let j = n
-      end
-    end
-    let j = j+1
-  end
-  let ugf_mhz = ugf/1e6
-  let low_db = gain_db[0]
-  echo "case side$k"
-  echo "loop_gain_1k_db = $&low_db"
-  echo "ugf_mhz = $&ugf_mhz"
-  echo "pm_deg = $&pm"
-end
-rusage time
-.endc
-
-.end
 }
+set control [meas::tian_control {{side1 xside1.s1 v.xside1.vp1} {side2 xside2.s2 v.xside2.vp2}} $op_text]
 set channel [open [file join $dir fvf.spice] w]
-puts -nonewline $channel [string map [list @HEADER@ $env(SIGNOFF_HEADER)] $deck]
+puts -nonewline $channel [string map [list @HEADER@ $env(SIGNOFF_HEADER) @CONTROL@ $control] $deck]
 close $channel
 
-# ngspice exits 0 after most failures, so the log decides
+# the deck runs in its folder, which holds the start-up file
 cd $dir
-set status [catch {exec ngspice -b fvf.spice -o fvf.log 2>@1} output]
-if {[catch {
-    if {$status} {
-        error "ngspice failed: $output"
-    }
-    set cases [meas::log_cases [meas::read_text log fvf.log] {side1 side2} {loop_gain_1k_db ugf_mhz pm_deg}]
-} message]} {
+if {[catch {meas::tian_run $dir fvf {side1 side2}} message]} {
     puts stderr "fvf: $message"
     exit 1
-}
-dict for {name figures} $cases {
-    puts "case $name"
-    dict for {figure value} $figures {
-        meas::figure $figure $value
-    }
 }

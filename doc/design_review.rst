@@ -239,9 +239,9 @@ made, D13 is stated in the design notes, and D15 is settled in the pending list.
        in two fingers, xmsfr 4 um / 1 um), about 2.5 uA more, give 59.4 to 63.6 degrees at the
        four corners and ff_1p08V_85C. Eight times (xmsfk 16 um in four fingers, xmsfr 8 um in
        two) gives 70.5 to 73.4 degrees.
-     - A testbench that breaks the loop at xmsfr's gate and holds its phase margin at 45 degrees
-       or more at every corner, as ``fvf`` does for the followers (hand AC runs of the bias
-       block)
+     - ``vbcm_loop`` breaks the loop at xmsfr's gate, with the filter's two OTAs on vbcm in
+       phase 1, and the ``vbcm_pm`` row holds its phase margin at 45 degrees or more at every
+       corner, as ``fvf`` does for the followers
    * - D13
      - The redesign raises the offset sigma of the schematic OTA from 1.34 to 1.76 mV
        (``offset`` with 50 samples at tt_1p20V_27C; 1.77 mV at ff_1p08V_85C). That is within

@@ -78,9 +78,9 @@ proc meas::device {card} {
         parameters $parameters
 }
 
-# pmos devices of a cell with their gate on one net and a diffusion on the
+# devices of one type (pmos unless named) of a cell with their gate on one net and a diffusion on the
 # other. drain and source are both accepted because extraction may swap them
-proc meas::gate_devices {text cell gate drain} {
+proc meas::gate_devices {text cell gate drain {type pmos}} {
     set found {}
     set names {}
     foreach card [lrange [subckt_cards $text $cell] 1 end-1] {
@@ -91,10 +91,10 @@ proc meas::gate_devices {text cell gate drain} {
             return -code error "cell $cell has device [dict get $device name] twice"
         }
         lappend names $name
-        if {![string match *pmos [dict get $device model]]} continue
+        if {![string match *$type [dict get $device model]]} continue
         set nodes [string tolower [dict get $device nodes]]
         if {[llength $nodes] != 4} {
-            return -code error "pmos [dict get $device name] has [llength $nodes] nodes, 4 expected"
+            return -code error "$type [dict get $device name] has [llength $nodes] nodes, 4 expected"
         }
         lassign $nodes d g s
         if {$g ne [string tolower $gate]} continue
@@ -102,7 +102,7 @@ proc meas::gate_devices {text cell gate drain} {
         lappend found $device
     }
     if {[llength $found] == 0} {
-        return -code error "cell $cell has no pmos with its gate on $gate and its drain on $drain"
+        return -code error "cell $cell has no $type with its gate on $gate and its drain on $drain"
     }
     return $found
 }
@@ -133,8 +133,8 @@ proc meas::device_size {devices} {
 
 # moves the gates of the devices found for each loop {gate drain net} onto
 # net, and adds gate and net of each loop to the cell's ports. each set must
-# have the total width and the length given for its gate in reference
-proc meas::split_gates {text cell loops reference} {
+# have the total width and the length given for its gate in reference; type as for gate_devices
+proc meas::split_gates {text cell loops reference {type pmos}} {
     set cards [subckt_cards $text $cell]
     set existing [string tolower [concat {*}[lmap card $cards {lrange $card 1 end}]]]
     set moved [dict create]
@@ -150,7 +150,7 @@ proc meas::split_gates {text cell loops reference} {
         if {![dict exists $reference $gate]} {
             return -code error "no reference size for the devices on $gate"
         }
-        set devices [gate_devices $text $cell $gate $drain]
+        set devices [gate_devices $text $cell $gate $drain $type]
         set size [device_size $devices]
         lassign [dict get $reference $gate] width length
         if {abs([dict get $size width] - $width) > 0.01 * $width

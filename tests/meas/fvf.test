@@ -57,6 +57,15 @@ test netlist-2.4 {no pmos on the nets fails} -body {
     meas::gate_devices [case fvf_small.spice] olobiquad_ota y1 x3
 } -returnCodes error -result {cell olobiquad_ota has no pmos with its gate on y1 and its drain on x3}
 
+test netlist-2.4n {an nmos on the nets is found when nmos is named, the pmos beside it left out} -body {
+    lmap x [meas::gate_devices [case fvf_small.spice] olobiquad_ota y1 x1 nmos] {dict get $x name}
+} -result {xc}
+
+test netlist-2.4r {the follower of the bias block's vbcm replica, gate on cr and drain on vdd} -body {
+    set text [meas::read_text bias [file join $root ip olobiquad_bias.spice]]
+    lmap x [meas::gate_devices $text olobiquad_bias cr vdd nmos] {dict get $x name}
+} -result {xmsfr}
+
 test netlist-2.5 {device name used twice fails} -body {
     meas::gate_devices ".subckt c x1 y1\nxa x1 y1 vdd vdd sg13_lv_pmos w=1u l=1u\nXA x1 y1 vdd vdd sg13_lv_pmos w=1u l=1u\n.ends" c y1 x1
 } -returnCodes error -result {cell c has device XA twice}
