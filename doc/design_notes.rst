@@ -230,6 +230,29 @@ vbcm replica's output at vbcm
    OTA's static output common mode is within 0.7 mV of vcm at all five (operating point,
    schematic, no mismatch, sizes of the first cut).
 
+Replica fingers left at the old widths
+   The OTA was redrawn with fingers up to 10 um wide (fewer devices in every extracted run),
+   while the bias block's replicas of the output branch and the PMOS mirror kept the old finger
+   counts. In ``signoff sim`` of ``startup`` at tt_1p20V_27C, rail 1 (2026-12-24) the clocked
+   output common mode of both integrators then sat 13.1 and 13.4 mV below vcm at the end of
+   the record, and the post refused the run because it never came within 10 mV. The kit's
+   threshold voltage moves with a finger's width, so a replica of other fingers no longer
+   copies the OTA's branch. With the replicas drawn in the OTA's fingers (xmpsr one finger,
+   xmpfr two, xmpcr four, xmncr six, xmcmr four, xmnhr and xmper two, xmpdr one) the same run
+   read -0.52 and -0.57 mV. Every replica in ``olobiquad_bias`` now says that it keeps the
+   OTA's fingers.
+
+vbcm replica's loop on a testbench
+   The ``vbcm_loop`` command testbench moves the gate of the replica's follower xmsfr (found
+   by its nets, gate on cr and drain on vdd) onto its own net, puts a Tian probe between cr
+   and that gate, and loads vbcm with the filter's two extracted OTAs in phase 1, each held at
+   its operating point by DC feedback through 1 GH inductors. ``signoff sim`` of 2026-12-24
+   read 55.6, 57.3, 57.5 and 54.1 degrees at tt_1p20V_27C, ss_1p08V_85C, ss_1p08V_m20C and
+   ff_1p32V_m20C, crossing over at 6.0 to 10.7 MHz with 46 to 52 dB of loop gain at 1 kHz; a
+   first version of the deck, whose OTAs had their CMFB loops open and their outputs up to
+   0.28 V from vcm, read 0.7 to 1.4 degrees more. The review's hand runs of the bias block alone read 59.4 to 63.6 degrees. The
+   ``vbcm_pm`` row holds 45 degrees at every corner.
+
 SAR gate opened ahead of phase 1
    The SAR gate opens 0.03 to 0.15 ns before p1 falls. A clock generator that drove sar from
    the clock and held back the fall of p1 by 1.4 to 2.9 ns, so that the SAR opens before any
@@ -379,13 +402,14 @@ OTA read -14.5 and -10.1 mV. At ff_1p08V_85C the replica's NMOS cascode and the 
 sit 43 and 67 mV below saturation (``margins``), while the OTA's static output common mode
 stays within 1 mV of vcm. pm_dm is at least 60.5 degrees and fvf_pm at least 60.0 degrees there.
 
-The clean-clone ``.ci/run`` on commit 158cc60 (2026-12-24, exit 0, 36 minutes on 8 cores, with a
-few other simulations sharing the machine) gives on the extracted OTA: settling 69.9 / 83.0 / 95.8 / 46.9 ns
+The clean-clone ``.ci/run`` on commit 158cc60 of an earlier session, which did not land (its
+design files are those of 40f5163), on 2026-12-24 (exit 0, 36 minutes on 8 cores, with a few
+other simulations sharing the machine) gives on the extracted OTA: settling 69.9 / 83.0 / 95.8 / 46.9 ns
 at tt_1p20V_27C / ss_1p08V_m20C / ss_1p08V_85C / ff_1p32V_m20C, slew ratio 2.56 / 2.46 / 2.07 /
 2.77, static current 27.7 uA and filter supply 89.4 uA at typical, offset sigma 1.24 mV, pm_dm
 58.4 degrees and fvf_pm 58.1 degrees at worst, and THD -79.8 dB at worst (model). It needed
 12,524 s of ngspice time (function alone 1,114 s), against the previous run's 7,370 s. An earlier
-clean-clone run on 21cac8a with more simulations sharing the machine printed the same figures
+clean-clone run on that session's commit 21cac8a with more simulations sharing the machine printed the same figures
 and read 15,057 s. Hand runs of ``settling`` at
 typical that day took 120 s on the schematic OTA and 221 s on the extracted one, so the drawn
 OTA's 174 devices and their wiring carry most of the growth. The run-time work is open in the
@@ -800,6 +824,82 @@ and 834.6 s the model testbench, and 61.6 s the OTA's. The longest run was ``fun
 run needed 5,783 s. Its settling figures are 65.0, 80.1, 87.3 and 49.8 ns at tt_1p20V_27C,
 ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C, the same as the ``signoff sim`` runs above.
 
+The start-up window
+   The class-AB OTA brought the sign-off run to 12,524 s of ngspice time (pending list of that
+   session), against 7,000 s. Two changes bring it back: the OTA is drawn with fewer, wider
+   fingers (the drawn OTA, below), and ``startup`` and ``response`` run the quiet span before
+   hold falls at chgtol = 1 pC, as ``function`` and the model's reference already did.
+   ``startup`` runs 0 to 10 us at the sign-off options, where the common mode settles (4.0 to
+   5.1 us at every corner and rail), 10 us to 24.5 us at 1 pC while the integrators are held
+   cleared, and from 24.5 us to its end at 1 fC again, so that the 20 cycles after hold falls,
+   in which ``vg_cm`` is read, and the end of the record, where ``out_cm_clocked`` is read, run
+   at the sign-off options. ``response`` runs its first 24.5 us at 1 pC and the rest at its
+   100 fC. Both posts refuse a record whose release (and, for ``startup``, whose settling
+   time) falls inside the span at 1 pC. ``startup_ramp`` keeps 10 fC.
+
+   The runs below are ``signoff sim`` runs at tt_1p20V_27C of 2026-12-24 on the drawing with
+   106 MOS devices an OTA (the input quad in 8 um and the NMOS output cascodes in 10 um fingers,
+   an intermediate step of the drawing below), rail 1 where the deck has one, while four to
+   eight other runs shared the machine, so the times compare only roughly. The reference runs
+   the whole deck at reltol = 1e-5, chgtol = 1e-17 and trtol 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Settings
+     - Time (s)
+     - Figures
+   * - startup
+     - reference
+     - 2289.1 (a first run timed out at the bench's 25 minutes)
+     - 4.7318 us; -0.5718, -0.6251 mV; vg_cm 1.0376 and 2.0227 mV
+   * - startup
+     - sign-off options (the deck before this change)
+     - 294.8
+     - 4.73 us; -0.5166, -0.5746 mV; vg_cm 1.0779 and 2.0261 mV
+   * - startup
+     - chosen: 10 us to 24.5 us at 1 pC
+     - 212.6
+     - 4.73 us; -0.5136, -0.5714 mV; vg_cm 0.6323 and 2.3080 mV
+   * - response
+     - reference
+     - 4893.3 (a first run timed out at 30 minutes)
+     - -3.0486 dB at 20 kHz, -0.010869 dB DC
+   * - response
+     - 100 fC (the deck before this change)
+     - 288.2
+     - -3.0454 dB, -0.012199 dB
+   * - response
+     - chosen: first 24.5 us at 1 pC, then 100 fC
+     - 250.5
+     - -3.0454 dB, -0.012219 dB
+   * - startup_ramp
+     - reference
+     - 824.8
+     - 10.731 us; -1.1124, -1.1366 mV
+   * - startup_ramp
+     - 10 fC (unchanged deck)
+     - 59.3
+     - 10.727 us; -0.9762, -1.0097 mV
+
+The settling time and the final common modes of ``startup`` stay within 0.06 mV and 0.002 us
+of the reference, like the sign-off options. The virtual-ground figure ``vg_cm`` moves: 0.41 mV
+(integrator 1) and 0.29 mV (integrator 2) from the reference, where the sign-off options read
+within 0.04 mV, because the 1 pC span hands a slightly different held state to the release.
+That is 4% of the row's 10 mV limit, whose worst figure is 3.9 mV (ff_1p32V_m20C), and it is
+accepted for the 28% shorter run. ``response`` lies 0.003 dB (20 kHz) and 0.0014 dB (DC) from
+its reference, within the 0.01 dB tolerance, and the 1 pC span moved neither figure by more
+than 0.00002 dB. ``startup_ramp`` at 10 fC lies 0.004 us and 0.14 mV from its reference.
+
+The sign-off run of 2026-12-24 on that intermediate drawing (``signoff run`` with six cores,
+two reference runs sharing the machine) needed 5,729.5 s of ngspice time: ``startup`` 169 to
+193 s a run (509 to 562 s before), ``response`` 203 to 226 s a corner (477 to 530 s),
+``settling`` 134 to 155 s, ``function`` 566.8 s (1,114 s), ``startup_ramp`` 52 to 60 s, the
+model testbench 122 to 132 s a corner and its planted fault 141 to 155 s. The drawing that was
+kept has 134 MOS devices an OTA, so its whole-circuit runs are longer; the clean-clone run's
+``make times`` is in the pending list and the README.
+
 
 Drawn OTA
 ---------
@@ -969,6 +1069,27 @@ The same benches on the schematic (``--schematic``, same day) give 61.1 degrees 
 61.3 for fvf_pm at ff_1p32V_m20C, and an offset sigma of 1.76 mV with out_cm_mismatch from -7.97
 to 7.87 mV at tt_1p20V_27C. The extraction numbers its devices differently, so the seeded draws
 fall on other devices. The offset stretch goal of 1 mV is missed on both.
+
+Fewer fingers
+   Every drawn finger is a device of the extracted OTA, and a whole-circuit run's time follows
+   its device count: the 174 extracted devices (164 MOS) against the schematic's 46 took
+   ``settling`` at typical from 120 s to 221 s. The devices were redrawn with fingers up to
+   10 um wide, and each step was judged on its extraction (``signoff run`` of the OTA's
+   configuration, then ``signoff sim`` of the filter's testbenches, 2026-12-24):
+
+   - All rows at 8 um to 12.5 um fingers, 106 MOS devices: ``settling`` at typical took 139 s
+     and the whole sign-off run 5,729.5 s. But fvf_pm fell to 51.2 degrees (ss_1p08V_85C) from
+     58.1, pm_dm to 55.99 degrees at ff_1p32V_m20C from 58.4, and ``stack_margin`` at typical to
+     46.5 mV (the NMOS output cascode at +-0.4 V) from 61.6 mV.
+   - NMOS output cascodes back at 5 um fingers: ``stack_margin`` at typical 60.9 mV, pm_dm
+     55.70 degrees at ff_1p32V_m20C.
+   - The input quad back at 4 um fingers as well (kept): pm_dm 58.82 and fvf_pm 59.15 degrees at
+     ff_1p32V_m20C, 134 MOS devices. The follower loop and the light phases lean on the
+     quad's finger geometry; the other rows keep the wider fingers.
+
+   The drawing kept has 144 extracted devices (134 MOS, 10 MIM), 245 wiring capacitors
+   (710 fF) and 21,615 um2, and its mirrored pairs all pass ``make symmetry`` (worst d1 to x2
+   0.06 fF against d2 to x1 0.63 fF).
 
 Crossings of the ranges
 -----------------------
@@ -1359,6 +1480,14 @@ Cost of the model testbench
 
 Class-A reference
 -----------------
+
+``make compare`` of 2026-12-24 on the drawing kept (134 MOS devices an OTA) read the project's
+OTA settling the filter in 96.81 ns at ss_1p08V_85C with 27.38 uA (tt_1p20V_27C) and 26.51 uA
+(ss_1p08V_85C) of static current, and the class-A reference at units = 7.8 in 94.37 ns with
+73.59 and 72.12 uA, ratios 0.372 and 0.368. A run of the reference at units = 7.55 read
+97.60 ns with 69.87 uA at ss_1p08V_85C, so equal settling lies between 7.55 and 7.8 units, 70 to
+72 uA at ss_1p08V_85C, and the project draws about 0.37 to 0.38 of it, within the aim of half.
+units stays at 7.8 until a run at the interpolated value is made.
 
 The class-A reference is a fully differential folded cascode, ``design/olobiquad_ota_classa.spice``,
 with the subcircuit name, ports and switched-capacitor CMFB of ``olobiquad_ota``, so it drops into

@@ -43,7 +43,7 @@ xmpdr er gr vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
 xmpsr ar gr vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
 xmpfr ar vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=0 ad=0 ps=0 pd=0
 xmpcr cr vbpc ar vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=0 ad=0 ps=0 pd=0
-xmncr cr vbnc br vss sg13_lv_nmos w=60u l=0.75u ng=6 as=0 ad=0 ps=0 pd=0
+xmncr cr vbnc br vss sg13_lv_nmos w=60u l=0.75u ng=12 as=0 ad=0 ps=0 pd=0
 xmnsr br dr vss vss sg13_lv_nmos w=7.5u l=0.75u ng=2 as=0 ad=0 ps=0 pd=0
 xmcmr br vbcm vss vss sg13_lv_nmos w=24u l=2u ng=4 as=0 ad=0 ps=0 pd=0
 xmsfr vdd cr vbcm vss sg13_lv_nmos w=4u l=1u ng=1 as=0 ad=0 ps=0 pd=0

@@ -1,13 +1,16 @@
 * olobiquad_ota: fvf class-ab ota with switched-capacitor cmfb
 .subckt olobiquad_ota inp inn outp outn cmfb vcm vbn vbnc vbpc vbp vbcm p1 p1b p2 p2b vdd vss
-* fingers up to 10 um wide: each drawn finger is one device in every extracted whole-circuit
-* run, and the run time follows the device count; the replicas in olobiquad_bias keep the same
-* fingers, because the kit's threshold voltage moves with a finger's width
+* fingers up to 10 um wide where the loops allow: each drawn finger is one device in every
+* extracted whole-circuit run, and the run time follows the device count. the input quad keeps
+* 4 um fingers (8 um fingers cost 3 degrees of pm_dm and 6 of fvf_pm at ff) and the nmos
+* output cascodes 5 um (10 um fingers cost 14 mV of stack margin at typical). the replicas in
+* olobiquad_bias keep the same fingers, because the kit's threshold voltage moves with a
+* finger's width
 
 * flipped voltage followers
 * follower and input device of one side share a source and a well, so bulk is tied to source
-xmf1 y1 inp x1 x1 sg13_lv_pmos w=32u l=0.5u ng=4 as=0 ad=0 ps=0 pd=0
-xmf2 y2 inn x2 x2 sg13_lv_pmos w=32u l=0.5u ng=4 as=0 ad=0 ps=0 pd=0
+xmf1 y1 inp x1 x1 sg13_lv_pmos w=32u l=0.5u ng=8 as=0 ad=0 ps=0 pd=0
+xmf2 y2 inn x2 x2 sg13_lv_pmos w=32u l=0.5u ng=8 as=0 ad=0 ps=0 pd=0
 xmsh1 x1 y1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0
 xmsh2 x2 y2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0
 * sinks at low gm/id because their error reaches the input at 1.25 gm(sink)/gm1
@@ -19,8 +22,8 @@ xcy1 y1 vdd cap_cmim w=2u l=2u
 xcy2 y2 vdd cap_cmim w=2u l=2u
 
 * input devices, k = 1 at l=0.5u, so the rest current is low and the peak current high
-xm1 d1 inn x1 x1 sg13_lv_pmos w=32u l=0.5u ng=4 as=0 ad=0 ps=0 pd=0
-xm2 d2 inp x2 x2 sg13_lv_pmos w=32u l=0.5u ng=4 as=0 ad=0 ps=0 pd=0
+xm1 d1 inn x1 x1 sg13_lv_pmos w=32u l=0.5u ng=8 as=0 ad=0 ps=0 pd=0
+xm2 d2 inp x2 x2 sg13_lv_pmos w=32u l=0.5u ng=8 as=0 ad=0 ps=0 pd=0
 
 * nmos diodes
 * l=0.75u balances matching against the mirror pole, which sets the margin of the light phases
@@ -46,7 +49,7 @@ xmpd2 e2 g2 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
 xmpsp ap g1 vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
 xmpfp ap vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=0 ad=0 ps=0 pd=0
 xmpcp outp vbpc ap vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=0 ad=0 ps=0 pd=0
-xmncp outp vbnc bp vss sg13_lv_nmos w=60u l=0.75u ng=6 as=0 ad=0 ps=0 pd=0
+xmncp outp vbnc bp vss sg13_lv_nmos w=60u l=0.75u ng=12 as=0 ad=0 ps=0 pd=0
 xmnsp bp d2 vss vss sg13_lv_nmos w=7.5u l=0.75u ng=2 as=0 ad=0 ps=0 pd=0
 * 48 um2 keeps the sink's own vt error near 0.56 mV, which the output common mode takes in full
 xmcmp bp cmfb vss vss sg13_lv_nmos w=24u l=2u ng=4 as=0 ad=0 ps=0 pd=0
@@ -55,7 +58,7 @@ xmcmp bp cmfb vss vss sg13_lv_nmos w=24u l=2u ng=4 as=0 ad=0 ps=0 pd=0
 xmpsn an g2 vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
 xmpfn an vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=0 ad=0 ps=0 pd=0
 xmpcn outn vbpc an vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=0 ad=0 ps=0 pd=0
-xmncn outn vbnc bn vss sg13_lv_nmos w=60u l=0.75u ng=6 as=0 ad=0 ps=0 pd=0
+xmncn outn vbnc bn vss sg13_lv_nmos w=60u l=0.75u ng=12 as=0 ad=0 ps=0 pd=0
 xmnsn bn d1 vss vss sg13_lv_nmos w=7.5u l=0.75u ng=2 as=0 ad=0 ps=0 pd=0
 xmcmn bn cmfb vss vss sg13_lv_nmos w=24u l=2u ng=4 as=0 ad=0 ps=0 pd=0
 

@@ -5,14 +5,14 @@ box values 0 0 0 0
 
 # devices as in the schematic: total w and l in um, fingers, and drain gate source bulk
 set devices {
-    xmf1  pmos 32   0.5  4  {y1 inp x1 x1}
-    xmf2  pmos 32   0.5  4  {y2 inn x2 x2}
+    xmf1  pmos 32   0.5  8  {y1 inp x1 x1}
+    xmf2  pmos 32   0.5  8  {y2 inn x2 x2}
     xmsh1 pmos 1    0.13 1  {x1 y1 vdd vdd}
     xmsh2 pmos 1    0.13 1  {x2 y2 vdd vdd}
     xmk1  nmos 4    10   1  {y1 vbn vss vss}
     xmk2  nmos 4    10   1  {y2 vbn vss vss}
-    xm1   pmos 32   0.5  4  {d1 inn x1 x1}
-    xm2   pmos 32   0.5  4  {d2 inp x2 x2}
+    xm1   pmos 32   0.5  8  {d1 inn x1 x1}
+    xm2   pmos 32   0.5  8  {d2 inp x2 x2}
     xmd1  nmos 6    0.75 2  {d1 d1 vss vss}
     xmd2  nmos 6    0.75 2  {d2 d2 vss vss}
     xmnm1 nmos 6    0.75 2  {h1 d1 vss vss}
@@ -26,13 +26,13 @@ set devices {
     xmpsp pmos 12.5 0.5  1  {ap g1 vdd vdd}
     xmpfp pmos 16   1    2  {ap vbp vdd vdd}
     xmpcp pmos 40   0.5  4  {outp vbpc ap vdd}
-    xmncp nmos 60   0.75 6  {outp vbnc bp vss}
+    xmncp nmos 60   0.75 12 {outp vbnc bp vss}
     xmnsp nmos 7.5  0.75 2  {bp d2 vss vss}
     xmcmp nmos 24   2    4  {bp cmfb vss vss}
     xmpsn pmos 12.5 0.5  1  {an g2 vdd vdd}
     xmpfn pmos 16   1    2  {an vbp vdd vdd}
     xmpcn pmos 40   0.5  4  {outn vbpc an vdd}
-    xmncn nmos 60   0.75 6  {outn vbnc bn vss}
+    xmncn nmos 60   0.75 12 {outn vbnc bn vss}
     xmnsn nmos 7.5  0.75 2  {bn d1 vss vss}
     xmcmn nmos 24   2    4  {bn cmfb vss vss}
 }
