@@ -2,6 +2,7 @@ olobiquad function: 0.8 vpp differential 10 khz tone from power-up, gain over on
 .include $ROOT/ip/olobiquad.spice
 .include $ROOT/benches/sar_load.spice
 .param t_ramp=200n t_rst=600n
+.param fsel0=0 fsel1=0 fsel2=0
 .include $ROOT/benches/harness.spice
 
 vinp inp_src 0 sin(0.6 0.2 10k)

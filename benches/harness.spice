@@ -25,11 +25,25 @@ vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst + 1n} {vdd})
 rrst rst_src rst_n 100
 cwrst rst_n 0 100f
 
+* corner code and power-down, code 0 and running unless the bench sets them
+vfsel0 fsel0_src 0 {fsel0 * vdd}
+rfsel0 fsel0_src fsel0 100
+cwfsel0 fsel0 0 100f
+vfsel1 fsel1_src 0 {fsel1 * vdd}
+rfsel1 fsel1_src fsel1 100
+cwfsel1 fsel1 0 100f
+vfsel2 fsel2_src 0 {fsel2 * vdd}
+rfsel2 fsel2_src fsel2 100
+cwfsel2 fsel2 0 100f
+vpd pd_src 0 0
+rpd pd_src pd 100
+cwpd pd 0 100f
+
 * signal source impedance
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 cwinp inp 0 100f
 cwinn inn 0 100f
 
-xdut vdd vdd_dig 0 clk rst_n ibias vcm inp inn outp outn ready sar olobiquad
+xdut vdd vdd_dig 0 clk rst_n fsel0 fsel1 fsel2 pd ibias vcm inp inn outp outn ready sar olobiquad
 xsar outp outn sar prep pren vbench 0 bench_sar

@@ -32,6 +32,11 @@ module logic_tb;
     olobiquad_seq sequencer (
         .clk  (clk),
         .rst_n(rst_n),
+        .fsel0(1'b0),
+        .fsel1(1'b0),
+        .fsel2(1'b0),
+        .pd   (1'b0),
+        .fclk (),
         .hold (hold),
         .ready(ready)
     );
@@ -42,6 +47,10 @@ module logic_tb;
         .vss    (0.0),
         .clk    (clk),
         .rst_n  (rst_n),
+        .fsel0  (1'b0),
+        .fsel1  (1'b0),
+        .fsel2  (1'b0),
+        .pd     (1'b0),
         .ibias  (10.0e-6),
         .vcm    (vcm),
         .inp    (inp),

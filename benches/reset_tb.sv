@@ -16,6 +16,11 @@ module reset_tb;
     olobiquad_seq sequencer (
         .clk  (clk),
         .rst_n(rst_n),
+        .fsel0(1'b0),
+        .fsel1(1'b0),
+        .fsel2(1'b0),
+        .pd   (1'b0),
+        .fclk (),
         .hold (hold),
         .ready(ready)
     );

@@ -2,6 +2,7 @@ olobiquad response: step between two levels after hold, sampled at the end of p1
 .include $ROOT/ip/olobiquad.spice
 .include $ROOT/benches/sar_load.spice
 .param t_ramp=200n t_rst=600n t_step=35.1u
+.param fsel0=0 fsel1=0 fsel2=0
 .include $ROOT/benches/harness.spice
 
 * -0.1 v to +0.1 v differential, in p2 so no sample straddles the step

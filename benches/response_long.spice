@@ -2,6 +2,7 @@ olobiquad response_long: step between two levels held for about seven time const
 .include $ROOT/ip/olobiquad.spice
 .include $ROOT/benches/sar_load.spice
 .param t_ramp=200n t_rst=600n t_step=95.1u
+.param fsel0=0 fsel1=0 fsel2=0
 .include $ROOT/benches/harness.spice
 
 * -0.1 v to +0.1 v differential, in p2 so no sample straddles the step

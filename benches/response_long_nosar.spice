@@ -4,6 +4,7 @@ olobiquad response_long_nosar: the long step record without the sar load
 .subckt bench_sar outp outn sar prep pren vdd vss
 .ends bench_sar
 .param t_ramp=200n t_rst=600n t_step=95.1u
+.param fsel0=0 fsel1=0 fsel2=0
 .include $ROOT/benches/harness.spice
 
 * -0.1 v to +0.1 v differential, in p2 so no sample straddles the step

@@ -2,6 +2,7 @@ olobiquad settling: sar held at the opposite full scale connects at +0.4 v diffe
 .include $ROOT/ip/olobiquad.spice
 .include $ROOT/benches/sar_load.spice
 .param t_ramp=200n t_rst=600n
+.param fsel0=0 fsel1=0 fsel2=0
 .include $ROOT/benches/harness.spice
 
 * the output passes +0.4 v about 26 us after hold ends

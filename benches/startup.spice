@@ -2,6 +2,7 @@ olobiquad startup: outputs and integrating capacitors start at a rail
 .include $ROOT/ip/olobiquad.spice
 .include $ROOT/benches/sar_load.spice
 .param t_ramp=1n t_rst=600n
+.param fsel0=0 fsel1=0 fsel2=0
 .include $ROOT/benches/harness.spice
 
 vinp inp_src 0 0.6

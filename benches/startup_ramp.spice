@@ -3,6 +3,7 @@ olobiquad startup_ramp: supplies ramped over 10 us, outputs and integrating capa
 .include $ROOT/benches/sar_load.spice
 * rst_n is released after the ramp, as a power-on reset would
 .param t_ramp=10u t_rst=10.6u
+.param fsel0=0 fsel1=0 fsel2=0
 .include $ROOT/benches/harness.spice
 
 vinp inp_src 0 0.6

@@ -25,6 +25,10 @@ module olobiquad_model #(
     input  real  vss,
     input  logic clk,
     input  logic rst_n,
+    input  logic fsel0,
+    input  logic fsel1,
+    input  logic fsel2,
+    input  logic pd,
     input  real  ibias,
     input  real  vcm,
     input  real  inp,
@@ -36,11 +40,17 @@ module olobiquad_model #(
 
     localparam integer POINTS = 64;
 
+    logic fclk;
     logic hold;
 
     olobiquad_seq seq (
         .clk   (clk),
         .rst_n (rst_n),
+        .fsel0 (fsel0),
+        .fsel1 (fsel1),
+        .fsel2 (fsel2),
+        .pd    (pd),
+        .fclk  (fclk),
         .hold  (hold),
         .ready (ready)
     );
@@ -278,7 +288,7 @@ module olobiquad_model #(
 
     // end of p1: settle, sample, then the sampled charges join the virtual grounds in p2.
     // rst follows hold only in p1, as the clock generator's latch does.
-    always @(negedge clk) begin
+    always @(negedge fclk) begin
         real u, vg, out;
         rst = hold !== 1'b0;
         if (rst) begin
@@ -302,7 +312,7 @@ module olobiquad_model #(
 
     // end of p2: integrate, then the sampling capacitors leave with their charge and
     // the SAR, precharged to sar_level, connects to the output
-    always @(posedge clk) begin
+    always @(posedge fclk) begin
         real u, vg, feedback, shunt, x, out;
         if (rst) begin
             clear;

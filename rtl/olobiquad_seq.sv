@@ -3,37 +3,100 @@
 module olobiquad_seq (
     input  logic clk,
     input  logic rst_n,
+    input  logic fsel0,
+    input  logic fsel1,
+    input  logic fsel2,
+    input  logic pd,
+    output logic fclk,
     output logic hold,
     output logic ready
 );
 
+    localparam logic [7:0] HoldCycles = 8'd48;
+    localparam logic [7:0] ReadyCycles = 8'd176;
+
     logic [1:0] sync;
+    logic [1:0] pd_sync;
+    logic       idle;
+    logic [2:0] code;
+    logic       stopped;
+    logic       divided;
+    logic [5:0] half;
+    logic [5:0] half_count;
+    logic       tick;
     logic [7:0] count;
-    logic       run_n;
 
-    // reset synchroniser
+    // reset and power-down synchronisers
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            sync <= 2'b00;
-        else
-            sync <= {sync[0], 1'b1};
+        if (!rst_n) begin
+            sync    <= 2'b00;
+            pd_sync <= 2'b00;
+        end else begin
+            sync    <= {sync[0], 1'b1};
+            pd_sync <= {pd_sync[0], pd};
+        end
 
-    assign run_n = sync[1];
+    assign idle = !sync[1] || pd_sync[1];
 
-    // The count is 1 at the synchronised release, so it reaches 48 (bits 5 and 4)
-    // one edge before the 48th and 224 (bits 7 to 5) one edge before the 224th,
-    // where the registered outputs change. It stops at 225.
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) begin
-            count <= 8'd1;
+    // the code is taken only while fclk is stopped, so a change never cuts a phase short
+    always_ff @(posedge clk)
+        if (stopped)
+            code <= {fsel2, fsel1, fsel0};
+
+    // clk edges a half period of fclk, less one
+    always_comb
+        case (code)
+            3'd2:    half = 6'd1;
+            3'd3:    half = 6'd3;
+            3'd4:    half = 6'd7;
+            3'd5:    half = 6'd15;
+            3'd6:    half = 6'd31;
+            3'd7:    half = 6'd63;
+            default: half = 6'd0;
+        endcase
+
+    // the clk edge that raises fclk
+    assign tick = code == 3'd0 || (!divided && half_count == half);
+
+    // divider, stopped high; rst_n stops it at once, power-down on the next rising edge of fclk
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            stopped    <= 1'b1;
+            divided    <= 1'b1;
+            half_count <= 6'd0;
+        end else if (stopped) begin
+            stopped    <= idle;
+            divided    <= 1'b1;
+            half_count <= 6'd0;
+        end else if (tick && idle) begin
+            stopped    <= 1'b1;
+            divided    <= 1'b1;
+            half_count <= 6'd0;
+        end else if (half_count == half) begin
+            divided    <= !divided;
+            half_count <= 6'd0;
+        end else begin
+            half_count <= half_count + 6'd1;
+        end
+
+    assign fclk = stopped || (code == 3'd0 ? clk : divided);
+
+    // hold and ready in fclk cycles, counted from the edge that restarts fclk
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            count <= 8'd0;
             hold  <= 1'b1;
             ready <= 1'b0;
-        end else begin
-            if (!ready)
-                count <= count + 8'd1;
-            if (count[5] && count[4])
+        end else if (stopped || (tick && idle)) begin
+            count <= stopped && !idle ? 8'd1 : 8'd0;
+            hold  <= 1'b1;
+            ready <= 1'b0;
+        end else if (tick && !ready) begin
+            count <= count + 8'd1;
+            if (count + 8'd1 == HoldCycles)
                 hold <= 1'b0;
-            ready <= &count[7:5];
+            if (count + 8'd1 == HoldCycles + ReadyCycles)
+                ready <= 1'b1;
         end
 
 endmodule

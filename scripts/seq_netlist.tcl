@@ -13,7 +13,7 @@ if {[llength $argv] != 2} {
 }
 lassign $argv rtl output
 set top olobiquad_seq
-set top_ports {clk rst_n hold ready}
+set top_ports {clk rst_n fsel0 fsel1 fsel2 pd fclk hold ready}
 set script_name scripts/seq_netlist.tcl
 
 if {![info exists env(PDK_ROOT)]} {
