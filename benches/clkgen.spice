@@ -14,7 +14,7 @@ vhold hold_src 0 pwl(0 {vdd} 1.76u {vdd} 1.761u 0)
 rhold hold_src hold 1k
 cwhold hold 0 10f
 
-xclkgen clk hold p1 p1b p1d p1db p2 p2b p2d p2db rst rstb sar vdd 0 olobiquad_clkgen
+xclkgen clk hold 0 p1 p1b p1d p1db p2 p2b p2d p2db rst rstb sar vdd 0 olobiquad_clkgen
 
 * about twenty transmission gates and the phase wiring on each line
 cp1 p1 0 170f

@@ -24,7 +24,7 @@ rib ibias ibias_return 1meg
 cib ibias vss 1p
 iret vdd ibias_return 10u
 xmret ibias_return ibias_return vss vss sg13_lv_nmos w=4u l=10u ng=2 as=0 ad=0 ps=0 pd=0
-xbias ibias vbn vbnc vbpc vbp vbcm vcmi vdd vss olobiquad_bias
+xbias ibias vbn vbnc vbpc vbp vbcm vcmi vss vdd vss olobiquad_bias
 xcore vg1p vg1n v1p v1n vg2p vg2n outp outn inp inn vcm vcmi p1 p1b p1 p1b p2 p2b p2 p2b vss vdd vdd vss olobiquad_network
 xota1 xp1 xn1 v1p v1n cmfb1 vcm vbn vbnc vbpc vbp vbcm p1 p1b p2 p2b vdd vss olobiquad_ota
 xota2 xp2 xn2 outp outn cmfb2 vcm vbn vbnc vbpc vbp vbcm p1 p1b p2 p2b vdd vss olobiquad_ota

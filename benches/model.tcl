@@ -85,7 +85,7 @@ rcm vcm0 vcm 1k
 iib vdd ibias 10u
 rib vdd ibias 1meg
 cib vdd ibias 1p
-xbias ibias vbn vbnc vbpc vbp vbcm vcmi vdd vss olobiquad_bias
+xbias ibias vbn vbnc vbpc vbp vbcm vcmi vss vdd vss olobiquad_bias
 xdut inp inn outp outn cmfb vcm vbn vbnc vbpc vbp vbcm vdd vss vss vdd vdd vss olobiquad_ota
 
 * cmfb at the charge that the refresh leaves on the sense capacitors

@@ -17,7 +17,7 @@ rib ibias ibias_return 1meg
 cib vdd ibias 1p
 iret vdd ibias_return 10u
 xmret ibias_return ibias_return vss vss sg13_lv_nmos w=4u l=10u ng=2 as=0 ad=0 ps=0 pd=0
-xbias ibias vbn vbnc vbpc vbp vbcm vcmi vdd vss olobiquad_bias
+xbias ibias vbn vbnc vbpc vbp vbcm vcmi vss vdd vss olobiquad_bias
 
 * phase 1 held
 vhi hi 0 {vdd}

@@ -9,7 +9,7 @@ rcm vcm0 vcm 1k
 iib vbench ibias 10u
 rib ibias ibias_return 1meg
 cib vbench ibias 1p
-xbias ibias vbn vbnc vbpc vbp vbcm vcmi vdd_bias vss olobiquad_bias
+xbias ibias vbn vbnc vbpc vbp vbcm vcmi vss vdd_bias vss olobiquad_bias
 
 * phase 1 held
 vhi hi 0 {vdd}

@@ -96,7 +96,7 @@ vcm vcm0 0 0.6
 rcm vcm0 vcm 1k
 iib vdd_bias ibias 10u
 cib ibias 0 1p
-xbias ibias vbn vbnc vbpc vbp vbcm vcmi vdd_bias vss olobiquad_bias
+xbias ibias vbn vbnc vbpc vbp vbcm vcmi vss vdd_bias vss olobiquad_bias
 
 * phase 1 held, cmfb at the charge that the refresh leaves on the sense capacitors
 vhi hi 0 {vdd}

@@ -42,7 +42,7 @@ vss vss 0 0
 vcm vcm 0 0.6
 * an ideal source, so the bias input adds nothing to the loop
 iib vdd ibias 10u
-xbias ibias vbn vbnc vbpc vbp vbcm vcmi vdd vss cr s olobiquad_bias
+xbias ibias vbn vbnc vbpc vbp vbcm vcmi vss vdd vss cr s olobiquad_bias
 
 * the filter's two otas in phase 1, where vbcm charges their cmfb capacitors through the p1
 * switches, each held at its operating point by dc feedback that opens over the sweep: the

@@ -1,8 +1,8 @@
 * olobiquad: second-order butterworth sc low-pass, 20 khz at 2 mhz
 .subckt olobiquad vdd vdd_dig vss clk rst_n fsel0 fsel1 fsel2 pd ibias vcm inp inn outp outn ready sar
 
-xbias ibias vbn vbnc vbpc vbp vbcm vcmi vdd vss olobiquad_bias
-xclkgen fclk hold p1 p1b p1d p1db p2 p2b p2d p2db rst rstb sar vdd vss olobiquad_clkgen
+xbias ibias vbn vbnc vbpc vbp vbcm vcmi pd vdd vss olobiquad_bias
+xclkgen fclk hold pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb sar vdd vss olobiquad_clkgen
 xseq clk rst_n fsel0 fsel1 fsel2 pd fclk hold ready vdd_dig vss olobiquad_seq
 
 xota1 vg1n vg1p v1p v1n cmfb1 vcm vbn vbnc vbpc vbp vbcm p1 p1b p2 p2b vdd vss olobiquad_ota

@@ -1,5 +1,5 @@
 * olobiquad_bias: cascode bias, vcmi and vbcm replicas
-.subckt olobiquad_bias ibias vbn vbnc vbpc vbp vbcm vcmi vdd vss
+.subckt olobiquad_bias ibias vbn vbnc vbpc vbp vbcm vcmi pd vdd vss
 
 * input diode
 xmin ibias ibias vss vss sg13_lv_nmos w=4u l=10u ng=2 as=0 ad=0 ps=0 pd=0

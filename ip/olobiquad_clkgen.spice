@@ -1,5 +1,5 @@
 * olobiquad_clkgen: non-overlapping two-phase clock with delayed phases and reset drivers
-.subckt olobiquad_clkgen clk hold p1 p1b p1d p1db p2 p2b p2d p2db rst rstb sar vdd vss
+.subckt olobiquad_clkgen clk hold pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb sar vdd vss
 
 * input buffer
 xn_in0 ckn clk vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
