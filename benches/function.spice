@@ -13,17 +13,10 @@ vpren pren 0 0.6
 .save v(outp) v(outn) v(inp) v(inn) v(xdut.p1) v(ready)
 .tran 5n 216u uic
 .control
-* the 110 us before ready only bring the filter to its state there, at a charge tolerance of
-* 1 pc (design notes, the settling window). delete all drops the stop, or resume would stop
-* at once
+* the whole record at a charge tolerance of 1 pc: the gain error moved by 0.0003 db from 100 fc
+* and by 0.001 db from 100 fc to 10 fc on the extracted ota (design notes, the function window)
 option chgtol=1e-12
-stop when time > 110u
 run
-delete all
-* the longest run, so the gain is fitted after ready at 100 fc; the gain error moved by
-* 0.001 db from 10 fc on the extracted ota
-option chgtol=1e-13
-resume
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let p1 = v(xdut.p1)
