@@ -23,7 +23,7 @@ vpren pren 0 0.6
 .control
 * the common mode settles in the first 10 us at every corner and is then held flat by the
 * cleared integrators until hold falls, so 10 us to 24.5 us run at a charge tolerance of 1 pc
-* and the rest at the sign-off options' 1 fc (design notes, the start-up window); delete all
+* and the 20 cycles after hold at 100 fc (design notes, the start-up window); delete all
 * drops each stop, or resume would stop at once
 stop when time > 10u
 run
@@ -32,7 +32,7 @@ option chgtol=1e-12
 stop when time > 24.5u
 resume
 delete all
-option chgtol=1e-15
+option chgtol=1e-13
 resume
 let cm1 = (v(xdut.v1p) + v(xdut.v1n)) / 2
 let cm2 = (v(outp) + v(outn)) / 2

@@ -897,8 +897,31 @@ two reference runs sharing the machine) needed 5,729.5 s of ngspice time: ``star
 193 s a run (509 to 562 s before), ``response`` 203 to 226 s a corner (477 to 530 s),
 ``settling`` 134 to 155 s, ``function`` 566.8 s (1,114 s), ``startup_ramp`` 52 to 60 s, the
 model testbench 122 to 132 s a corner and its planted fault 141 to 155 s. The drawing that was
-kept has 134 MOS devices an OTA, so its whole-circuit runs are longer; the clean-clone run's
-``make times`` is in the pending list and the README.
+kept has 134 MOS devices an OTA, so its whole-circuit runs are longer.
+
+The clean-clone ``.ci/run`` on commit 4cc1b41 (2026-12-24, empty HOME, 30 min 38 s on 8 cores,
+SIGNOFF OPEN for the filter with only the pending rows ``stack_margin`` and ``ota_gain_rest``
+unmet, SIGNOFF PASS for the OTA) needed 9,231 s of ngspice time (``make times``): ``startup``
+263 to 336 s a run, ``response`` 324 to 380 s, ``settling`` 209 to 240 s, ``function`` 953.0 s,
+the model testbench 186 to 199 s a corner and its planted fault 209 to 262 s. ``function`` was
+over the 900 s that a run may take. Each run had a core of its own, so the length of a run
+depends on how many share the machine: the same ``startup`` deck at tt_1p20V_27C, rail 1, took
+267.6 s on the kept drawing and 247.3 s on the intermediate one in ``signoff sim`` runs side by
+side with four other runs the same day, against 335.8 s in that sign-off run. The drawing itself
+costs about 8%.
+
+Two further changes shorten the longest runs, each against a tighter run:
+
+* ``function`` now runs its whole record at chgtol = 1 pC. In a ``signoff sim`` run at
+  tt_1p20V_27C (2026-12-24, extracted OTA, commit 4cc1b41 with the fitted span at 1 pC) the gain
+  error read -0.026186 dB in 559.8 s, against -0.026525 dB at 100 fC in the sign-off run above,
+  which itself lay 0.001 dB from 10 fC.
+* ``startup`` runs the 20 cycles after hold falls at 100 fC instead of 1 fC. On the
+  intermediate drawing at tt_1p20V_27C, rail 1 (``signoff sim``, 2026-12-24) it read 4.73 us,
+  -0.6415 and -0.7174 mV, and ``vg_cm`` 1.0623 and 2.6085 mV in 215.0 s, against the 1 fC deck's
+  -0.5136 and -0.5714 mV and 0.6323 and 2.3080 mV in 247.3 s run beside it. Against the
+  reference above the common modes move by 0.07 and 0.09 mV and ``vg_cm`` by 0.02 and 0.59 mV
+  (1 fC: 0.06, 0.05, 0.41 and 0.29 mV), 6% of the 10 mV limit at most.
 
 
 Drawn OTA
