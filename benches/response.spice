@@ -14,16 +14,10 @@ vpren pren 0 0.6
 .save v(outp) v(outn) v(inp) v(inn) v(xdut.p1) v(xdut.hold)
 .tran 5n 75u uic
 .control
-* the 24.5 us before hold falls only bring the filter to its cleared state at the release, at a
-* charge tolerance of 1 pc (design notes, the start-up window); delete all drops the stop, or
-* resume would stop at once
+* the whole record at a charge tolerance of 1 pc, within 0.0033 db (20 khz) and 0.0003 db (dc)
+* of a reltol 1e-5 reference (design notes, the start-up window)
 option chgtol=1e-12
-stop when time > 24.5u
 run
-delete all
-* at a charge tolerance of 100 fc the fitted gains lie within 0.001 db of a reltol 1e-5 reference, closer than at 1 fc
-option chgtol=1e-13
-resume
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let p1 = v(xdut.p1)

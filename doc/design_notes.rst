@@ -922,6 +922,10 @@ Two further changes shorten the longest runs, each against a tighter run:
   -0.5136 and -0.5714 mV and 0.6323 and 2.3080 mV in 247.3 s run beside it. Against the
   reference above the common modes move by 0.07 and 0.09 mV and ``vg_cm`` by 0.02 and 0.59 mV
   (1 fC: 0.06, 0.05, 0.41 and 0.29 mV), 6% of the 10 mV limit at most.
+* ``response`` now runs its whole record at 1 pC. On the intermediate drawing at tt_1p20V_27C
+  (``signoff sim``, 2026-12-24, the span after 24.5 us at 1 pC) it read -3.0453 dB at 20 kHz
+  and -0.011109 dB DC in 157.0 s, 0.0033 and 0.0002 dB from the reference above, where the
+  deck with 100 fC after 24.5 us read 0.0032 and 0.0014 dB from it.
 
 
 Drawn OTA
