@@ -17,6 +17,7 @@ module olobiquad_seq (
 
     logic [1:0] sync;
     logic [1:0] pd_sync;
+    logic       request;
     logic       idle;
     logic [2:0] code;
     logic       stopped;
@@ -24,6 +25,7 @@ module olobiquad_seq (
     logic [5:0] half;
     logic [5:0] half_count;
     logic       tick;
+    logic       stop;
     logic [7:0] count;
 
     // reset and power-down synchronisers
@@ -36,14 +38,26 @@ module olobiquad_seq (
             pd_sync <= {pd_sync[0], pd};
         end
 
-    assign idle = !sync[1] || pd_sync[1];
+    // A power-down request seen while running is kept until fclk has stopped, so a pd pulse
+    // shorter than an fclk period still runs hold and ready again, since the bias block has
+    // acted on it directly. It also keeps the sequencer idle for one edge after the stop, the
+    // edge that loads the code.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            request <= 1'b0;
+        else
+            request <= !stopped && (request || pd_sync[1]);
 
-    // the code is taken only while fclk is stopped, so a change never cuts a phase short
-    always_ff @(posedge clk)
-        if (stopped)
+    assign idle = !sync[1] || pd_sync[1] || request;
+
+    // code, taken only while stopped and idle, so it never changes on the edge that restarts fclk
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            code <= 3'd0;
+        else if (stopped && idle)
             code <= {fsel2, fsel1, fsel0};
 
-    // clk edges a half period of fclk, less one
+    // clk edges in a half period of fclk, less one
     always_comb
         case (code)
             3'd2:    half = 6'd1;
@@ -55,21 +69,20 @@ module olobiquad_seq (
             default: half = 6'd0;
         endcase
 
-    // the clk edge that raises fclk
+    // the clk edge that raises fclk, and the one that stops it
     assign tick = code == 3'd0 || (!divided && half_count == half);
+    assign stop = tick && idle;
 
-    // divider, stopped high; rst_n stops it at once, power-down on the next rising edge of fclk
+    // divider, stopped high. rst_n stops it at once, which can cut the running phase short.
+    // That is kept because hold rises at the same moment and the filter's state is discarded,
+    // and fclk only ever rises early, which opens the clock generator's reset latch.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             stopped    <= 1'b1;
             divided    <= 1'b1;
             half_count <= 6'd0;
-        end else if (stopped) begin
-            stopped    <= idle;
-            divided    <= 1'b1;
-            half_count <= 6'd0;
-        end else if (tick && idle) begin
-            stopped    <= 1'b1;
+        end else if (stopped || stop) begin
+            stopped    <= stopped ? idle : 1'b1;
             divided    <= 1'b1;
             half_count <= 6'd0;
         end else if (half_count == half) begin
@@ -87,7 +100,7 @@ module olobiquad_seq (
             count <= 8'd0;
             hold  <= 1'b1;
             ready <= 1'b0;
-        end else if (stopped || (tick && idle)) begin
+        end else if (stopped || stop) begin
             count <= stopped && !idle ? 8'd1 : 8'd0;
             hold  <= 1'b1;
             ready <= 1'b0;
