@@ -54,6 +54,21 @@ proc simulate {bench sources figure} {
 set failures [simulate logic_tb [list $model $rtl] failures]
 set unknown_outputs [simulate reset_tb [list $rtl] unknown_outputs]
 
+# shortest fclk phases, from enough phases at each kind of code
+set text [meas::read_text "logic_tb log" [file join $dir logic_tb.log]]
+if {[catch {
+    foreach name {fclk_phases fclk0_phases} {
+        set phases [meas::sim_count $text $name]
+        if {$phases < 1000} {
+            error "logic_tb measured $phases fclk phases for $name, expected at least 1000"
+        }
+    }
+    set fclk_min [meas::sim_value $text fclk_min_clk]
+    set fclk0_min [meas::sim_value $text fclk0_min_clk]
+} message]} {
+    fail $message
+}
+
 # the reset test must have looked at the outputs
 set samples [meas::sim_count [meas::read_text "reset_tb log" [file join $dir reset_tb.log]] samples]
 if {$samples < 1000} {
@@ -62,3 +77,5 @@ if {$samples < 1000} {
 
 meas::figure failures $failures %d
 meas::figure unknown_outputs $unknown_outputs %d
+meas::figure fclk_min_clk $fclk_min %.4f
+meas::figure fclk0_min_clk $fclk0_min %.4f

@@ -7,6 +7,9 @@ module reset_tb;
 
     logic clk = 1'b0;
     logic rst_n = 1'bx;
+    logic [2:0] fsel = 3'bxxx;
+    logic pd = 1'bx;
+    logic fclk;
     logic hold;
     logic ready;
     bit   checking = 0;
@@ -16,11 +19,11 @@ module reset_tb;
     olobiquad_seq sequencer (
         .clk  (clk),
         .rst_n(rst_n),
-        .fsel0(1'b0),
-        .fsel1(1'b0),
-        .fsel2(1'b0),
-        .pd   (1'b0),
-        .fclk (),
+        .fsel0(fsel[0]),
+        .fsel1(fsel[1]),
+        .fsel2(fsel[2]),
+        .pd   (pd),
+        .fclk (fclk),
         .hold (hold),
         .ready(ready)
     );
@@ -29,6 +32,11 @@ module reset_tb;
 
     task automatic sample(input string where);
         samples++;
+        if ($isunknown(fclk)) begin
+            unknown_outputs++;
+            if (unknown_outputs <= ReportLimit)
+                $display("reset_tb: %0.1f ns, %s: fclk is %b", $realtime, where, fclk);
+        end
         if ($isunknown(hold)) begin
             unknown_outputs++;
             if (unknown_outputs <= ReportLimit)
@@ -47,25 +55,53 @@ module reset_tb;
             sample(clk ? "rising edge" : "falling edge");
         end
 
+    task automatic low_phase(input real fraction);
+        @(negedge clk);
+        #(Period / 2.0 * fraction);
+    endtask
+
+    task automatic toggle_pd(input int times);
+        repeat (times) begin
+            low_phase(0.5);
+            pd = 1'b1;
+            repeat (2) @(posedge clk);
+            low_phase(0.5);
+            pd = 1'b0;
+            repeat (2) @(posedge clk);
+        end
+    endtask
+
     initial begin
-        // reset from an unknown state with the clock running
+        // reset from an unknown state with the clock running and fsel and pd unknown
         #(Period * 1.2);
         rst_n = 1'b0;
         #1;
         checking = 1;
         sample("reset asserted");
-        repeat (8) @(posedge clk);
+        repeat (3) @(posedge clk);
 
-        // release, then reset again once ready
-        @(negedge clk);
-        #(Period / 4.0) rst_n = 1'b1;
-        repeat (300) @(posedge clk);
-        @(negedge clk);
-        #(Period / 5.0) rst_n = 1'b0;
+        // code and pd set during reset, pd toggled, then release at a divided code
+        low_phase(0.3);
+        fsel = 3'd2;
+        pd = 1'b0;
+        toggle_pd(2);
+        low_phase(0.5);
+        rst_n = 1'b1;
+        repeat (950) @(posedge clk);
+
+        // power-down and wake-up while ready
+        toggle_pd(1);
+        repeat (40) @(posedge clk);
+
+        // reset again once ready, back to code 0
+        low_phase(0.4);
+        rst_n = 1'b0;
         #1 sample("reset asserted");
+        low_phase(0.3);
+        fsel = 3'd0;
         repeat (4) @(posedge clk);
-        @(negedge clk);
-        #(Period / 4.0) rst_n = 1'b1;
+        low_phase(0.5);
+        rst_n = 1'b1;
         repeat (300) @(posedge clk);
 
         $display("samples = %0d", samples);

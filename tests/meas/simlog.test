@@ -63,4 +63,42 @@ test simlog-2.8 {name that is not a word} -body {
     meas::sim_count "failures = 0\n" {fail.*}
 } -returnCodes error -result {count name "fail.*" is not a plain word}
 
+# real figures
+test simlog-3.1 {shortest fclk phases} -body {
+    set text "fclk_min_clk = 1.0000\nfclk0_min_clk = 0.5000\nfailures = 0\n"
+    list [meas::sim_value $text fclk_min_clk] [meas::sim_value $text fclk0_min_clk]
+} -result {1.0 0.5}
+
+test simlog-3.2 {exponent and sign} -body {
+    meas::sim_value "fclk_min_clk = -2.5e-1\n" fclk_min_clk
+} -result -0.25
+
+test simlog-3.3 {a longer name with the same start is another figure} -body {
+    meas::sim_value "fclk_min_clk_all = 3\nfclk_min_clk = 1.5\n" fclk_min_clk
+} -result 1.5
+
+test simlog-4.1 {figure never printed, as when nothing was measured} -body {
+    meas::sim_value "failures = 0\n" fclk_min_clk
+} -returnCodes error -result {simulation log prints fclk_min_clk 0 times, expected once}
+
+test simlog-4.2 {figure printed twice} -body {
+    meas::sim_value "fclk_min_clk = 1.0\nfclk_min_clk = 1.0\n" fclk_min_clk
+} -returnCodes error -result {simulation log prints fclk_min_clk 2 times, expected once}
+
+test simlog-4.3 {not a number} -body {
+    meas::sim_value "fclk_min_clk = nan\n" fclk_min_clk
+} -returnCodes error -result {simulation log line 1: fclk_min_clk is not a number: "nan"}
+
+test simlog-4.4 {empty value} -body {
+    meas::sim_value "fclk_min_clk =\n" fclk_min_clk
+} -returnCodes error -result {simulation log line 1: fclk_min_clk is not a number: ""}
+
+test simlog-4.5 {fatal stop voids the figure} -body {
+    meas::sim_value "fclk_min_clk = 1.0\nFATAL: benches/logic_tb.sv:40: stop\n" fclk_min_clk
+} -returnCodes error -result {simulation log line 2: FATAL: benches/logic_tb.sv:40: stop}
+
+test simlog-4.6 {name that is not a word} -body {
+    meas::sim_value "fclk_min_clk = 1\n" {fclk.*}
+} -returnCodes error -result {figure name "fclk.*" is not a plain word}
+
 cleanupTests
