@@ -13,6 +13,11 @@ export ABC_CLOCK_PERIOD_IN_PS = 500000
 export CORE_UTILIZATION = 20
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+
+# Pins on Metal3 at the side edges left a spacing error between clk and VDD that the
+# detailed router took 70 s of stubborn iterations to clear, so every pin goes on Metal2
+# at the top and bottom edges.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # both Liberty corners in every step
