@@ -23,7 +23,8 @@ set netlist [file join $root build seq olobiquad_seq.spice]
 set vdd 1.2
 set start_ns 100.0
 set window_ns 50.0
-set nets {hold ready sync_0 run_n count_1 count_2 count_3 count_4 count_5 count_6 count_7}
+set nets {hold ready fclk sync_1 pd_sync_1 request code_0 count_1 count_2 count_3 count_4 count_5
+    count_6 count_7}
 
 if {![info exists env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
@@ -50,10 +51,15 @@ if {[catch {
 if {[catch {meas::read_changes rtl_changes.txt} expected]} {
     fail $expected
 }
-foreach {name value} {hold 0 ready 1} {
-    set found [lsearch -all -index 1 $expected $name]
-    if {[llength $found] != 2 || [lindex $expected [lindex $found end] 2] ne $value} {
-        fail "the rtl run does not change $name once to $value, so it is no reference"
+# hold falls at code 0, rises at the stop for pd and falls again at code 1, while ready
+# rises once and falls at the stop
+foreach {name levels} {hold {1 0 1 0} ready {0 1 0} code_0 {0 1}} {
+    set found [lmap record $expected {
+        if {[lindex $record 1] ne $name} continue
+        lindex $record 2
+    }]
+    if {$found ne $levels} {
+        fail "the rtl run takes $name through [join $found {, }], not [join $levels {, }], so it is no reference"
     }
 }
 
