@@ -12,14 +12,19 @@ cascoded output branches, where each output sinks a copy of one and sources a co
 so the OTA slews with little static current and the copies' common mode cancels. Common-mode
 feedback is switched-capacitor.
 
+A 3-bit corner code divides the clock by 2^fsel before the clock generator, which moves the
+corner from 20 kHz down to 156.25 Hz at a 2 MHz clock, since the response is fixed in clock
+cycles. A power-down input stops the divided clock in phase 1, holds the integrators cleared and
+switches the bias block off.
+
 ```
                  ibias 10 uA              vcm 0.6 V
                      |                        |
                 +---------+  vbn vbnc vbpc vbp vbcm vcmi
                 |  bias   |-------------------------------------+
                 +---------+                                     |
- clk --+--> clock generator --> p1 p1d p2 p2d, complements, rst, sar
-       +--> sequencer -------> hold                    ready --> ready
+ clk, fsel, pd --> sequencer --> fclk --> clock generator --> p1 p1d p2 p2d, complements, rst, sar
+                             +--> hold                                  ready --> ready
                                                                 |
  inp/inn --Cin--> [ integrator 1: OTA, CI1, Cd ] --v1--Ca--> [ integrator 2: OTA, CI2 ] --> outp/outn --> SAR
                         ^                                                              |
@@ -33,6 +38,8 @@ feedback is switched-capacitor.
 | vss | supply | ground |
 | clk | input | 2 MHz, the rising edge starts phase 1 |
 | rst_n | input | active-low reset, asserted from power-up until the supplies and clock are up; asynchronous assert, synchronised release |
+| fsel0, fsel1, fsel2 | input, vdd_dig | corner code, f_c = 20 kHz / 2^fsel at a 2 MHz clock; read while rst_n is low or pd is high, stable from two clock periods before either is released |
+| pd | input, vdd_dig | power-down, active high, held for at least two clock periods; ready and sar fall, and ready rises again after hold once pd is released |
 | ibias | input | 10 uA into the block |
 | vcm | input | 0.6 V signal and output common mode; the filter switches about 0.9 pF onto it in phase 2 and 0.6 pF in phase 1, and every testbench drives it through 100 ohm |
 | inp, inn | input | vcm +- 0.2 V |
