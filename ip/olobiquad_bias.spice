@@ -1,11 +1,18 @@
 * olobiquad_bias: cascode bias, vcmi and vbcm replicas
 .subckt olobiquad_bias ibias vbn vbnc vbpc vbp vbcm vcmi pd vdd vss
 
-* input diode
-xmin ibias ibias vss vss sg13_lv_nmos w=4u l=10u ng=2 as=0 ad=0 ps=0 pd=0
+* complement of pd, minimum size because it drives only gates
+xmpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmpdp pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* input diode, cut from ibias in power-down
+* the switch is outside the mirror, so its drop only lifts the ibias pin; 20 um keeps that near
+* 10 mV at ss cold
+xmcut ibias pdb ib vss sg13_lv_nmos w=20u l=0.5u ng=4 as=0 ad=0 ps=0 pd=0
+xmin ib ib vss vss sg13_lv_nmos w=4u l=10u ng=2 as=0 ad=0 ps=0 pd=0
 
 * pmos reference
-xmn1 gq ibias vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0 ad=0 ps=0 pd=0
+xmn1 gq ib vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0 ad=0 ps=0 pd=0
 xmpq1 eq gq vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
 xmpq2 gq vbpc eq vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=0 ad=0 ps=0 pd=0
 
@@ -15,11 +22,11 @@ xmp5c vbn vbpc fbn vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
 xmbn vbn vbn vss vss sg13_lv_nmos w=4u l=10u ng=1 as=0 ad=0 ps=0 pd=0
 
 * fixed output current
-xmn2 vbp ibias vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0 ad=0 ps=0 pd=0
+xmn2 vbp ib vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0 ad=0 ps=0 pd=0
 xmbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
 
 * cascode biases
-xmn3 vbpc ibias vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0 ad=0 ps=0 pd=0
+xmn3 vbpc ib vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0 ad=0 ps=0 pd=0
 xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 as=0 ad=0 ps=0 pd=0
 xmp3 fnc gq vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=0 ad=0 ps=0 pd=0
 xmp3c vbnc vbpc fnc vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
@@ -56,6 +63,23 @@ xccr cr vss cap_cmim w=30u l=30u
 xmshr ys ys vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=0 ad=0 ps=0 pd=0
 xmfr vcmi vcmi ys ys sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
 xmncm vcmi dr vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0 ad=0 ps=0 pd=0
+
+* power-down pulls
+* minimum-length nmos leak least in this kit, a few pA against 2 to 10 uA on each line
+xmoffib ib pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmoffbn vbn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmoffbnc vbnc pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmoffdr dr pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* 0.5 um long, so they leak a few pA as well
+xmoffgq gq pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xmoffbp vbp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xmoffbpc vbpc pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xmoffgr gr pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+* vcmi at vdd turns every follower and input device off through the closed reset switches.
+* left floating, it is charged by the replica diodes while shunt, input device and nmos diode
+* still conduct. 1 um charges it and the top plates well inside 2 us and leaks tens of pA at
+* most, against the 0.43 uA sink
+xmoffcmi vcmi pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
 * decoupling
 xcvcmi vcmi vss cap_cmim w=26u l=26u

@@ -30,8 +30,12 @@ xn_1o p1 c1n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xp_1o p1 c1n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xn_1b p1b c1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xp_1b p1b c1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* sar drive, held low in power-down so the sar stays off the output
+* the power-down pmos is twice as wide so that the stack slows the rising edge only a little
 xn_sar sar c1n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xp_sar sar c1n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xn_sarpd sar pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp_sarpd ssar pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xp_sar sar c1n ssar vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * phase 1 delay
 xn_1s e1 c1 vss vss sg13_lv_nmos w=0.3u l=2u ng=1
