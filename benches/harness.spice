@@ -35,7 +35,10 @@ cwfsel1 fsel1 0 100f
 vfsel2 fsel2_src 0 {fsel2 * vdd}
 rfsel2 fsel2_src fsel2 100
 cwfsel2 fsel2 0 100f
-vpd pd_src 0 0
+* pd steps from pd_start to pd_end at t_pd; a bench that moves it sets these after including this
+* file, because ngspice keeps the last definition of a parameter
+.param pd_start=0 pd_end=0 t_pd=1
+vpd pd_src 0 pwl(0 {pd_start * vdd} {t_pd} {pd_start * vdd} {t_pd + 1n} {pd_end * vdd})
 rpd pd_src pd 100
 cwpd pd 0 100f
 

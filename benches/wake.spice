@@ -1,0 +1,43 @@
+olobiquad wake: wake-up from power-down at code 0, vcmi and the virtual grounds starting at vdd
+.include $ROOT/ip/olobiquad.spice
+.include $ROOT/benches/sar_load.spice
+.param t_ramp=200n t_rst=600n
+.param fsel0=0 fsel1=0 fsel2=0
+.include $ROOT/benches/harness.spice
+.param pd_start=1 pd_end=0 t_pd=1u
+
+vinp inp_src 0 0.6
+vinn inn_src 0 0.6
+vprep prep 0 0.6
+vpren pren 0 0.6
+
+* outside source's compliance, as in pd_current
+xmcomply ibias_source vbench vbench vbench sg13_lv_pmos w=1u l=1u ng=1
+
+* power-down pulls vcmi and, through the reset switches, every virtual ground to vdd
+.ic v(xdut.vcmi)={vdd} v(xdut.vg1p)={vdd} v(xdut.vg1n)={vdd} v(xdut.vg2p)={vdd} v(xdut.vg2n)={vdd}
+
+.save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.p2) v(xdut.hold) v(pd)
++ v(xdut.vg1p) v(xdut.vg1n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi)
+
+* hold falls about 26.3 us in, 24 us after fclk restarts
+.tran 5n 26.8u uic
+.control
+run
+let cm1 = (v(xdut.v1p) + v(xdut.v1n)) / 2
+let cm2 = (v(outp) + v(outn)) / 2
+let vgcm1 = (v(xdut.vg1p) + v(xdut.vg1n)) / 2
+let vgcm2 = (v(xdut.vg2p) + v(xdut.vg2n)) / 2
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
+let hold = v(xdut.hold)
+let pd = v(pd)
+let vcmi = v(xdut.vcmi)
+* ten digits can print two time points near a clock edge as one time, which the post refuses
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt cm1 cm2 vgcm1 vgcm2 p1 p2 vcmi hold pd
+rusage time
+.endc
+.end
