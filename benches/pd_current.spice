@@ -71,8 +71,6 @@ echo "ready_pd_mv = $&ready_mv"
 echo "vcmi_pd_v = $&vcmi_late"
 echo "clock_rise4_us = $&clock_early_us"
 echo "clock_rise4_us = $&clock_late_us"
-let points = length(time)
-echo "points = $&points"
 rusage time
 .endc
 .end

@@ -14,16 +14,33 @@ vpren pren 0 0.6
 * outside source's compliance, as in pd_current
 xmcomply ibias_source vbench vbench vbench sg13_lv_pmos w=1u l=1u ng=1
 
+* reference bias block, never powered down, whose vcmi the virtual grounds must reach by the end
+* of hold; the filter's own vcmi can't serve, because the reset switches tie them to it all through hold
+iref vbench ibias_ref 10u
+cref ibias_ref 0 1p
+xref ibias_ref vbn_ref vbnc_ref vbpc_ref vbp_ref vbcm_ref vcmi_ref 0 vbench 0 olobiquad_bias
+
 * power-down pulls vcmi and, through the reset switches, every virtual ground to vdd
 .ic v(xdut.vcmi)={vdd} v(xdut.vg1p)={vdd} v(xdut.vg1n)={vdd} v(xdut.vg2p)={vdd} v(xdut.vg2n)={vdd}
 
 .save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.p2) v(xdut.hold) v(pd)
-+ v(xdut.vg1p) v(xdut.vg1n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi)
++ v(xdut.vg1p) v(xdut.vg1n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi) v(vcmi_ref)
 
-* hold falls about 26.3 us in, 24 us after fclk restarts
-.tran 5n 26.8u uic
+* hold falls about 25.75 us in, 24 us after fclk restarts
+.tran 5n 26u uic
 .control
+* the common mode settles in the first 10 us after pd falls, and the virtual grounds are held
+* at vcmi until hold falls, so 11 us to 24.5 us run at a charge tolerance of 1 pc and the rest at
+* the sign-off options' 1 fc, as in startup; delete all drops each stop, or resume would stop at once
+stop when time > 11u
 run
+delete all
+option chgtol=1e-12
+stop when time > 24.5u
+resume
+delete all
+option chgtol=1e-15
+resume
 let cm1 = (v(xdut.v1p) + v(xdut.v1n)) / 2
 let cm2 = (v(outp) + v(outn)) / 2
 let vgcm1 = (v(xdut.vg1p) + v(xdut.vg1n)) / 2
@@ -33,11 +50,12 @@ let p2 = v(xdut.p2)
 let hold = v(xdut.hold)
 let pd = v(pd)
 let vcmi = v(xdut.vcmi)
+let vcmi_ref = v(vcmi_ref)
 * ten digits can print two time points near a clock edge as one time, which the post refuses
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt cm1 cm2 vgcm1 vgcm2 p1 p2 vcmi hold pd
+wrdata wake.txt cm1 cm2 vgcm1 vgcm2 p1 p2 vcmi vcmi_ref hold pd
 rusage time
 .endc
 .end

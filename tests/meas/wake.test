@@ -43,9 +43,11 @@ proc fresh {name} {
 
 # pd falls at 1.1 us (its crossing reads 1.095 us on the 10 ns grid) and fclk restarts at 2.3 us, inside a phase 1, which is held high before
 # that; hold falls at 26.005 us. both common modes sit at 0.6 V + size in power-down and decay from pd falling.
-# integrator 2's virtual ground sits vg_error from vcmi in hold and jumps 50 mV at the release.
+# the filter's vcmi sits vcmi_error from the reference's 0.5 V, integrator 1's virtual ground on it,
+# integrator 2's vg_error further off in hold, jumping 50 mV at the release.
 # clocked makes the phases run through power-down too, so their ends there must be ignored
-proc wake_run {path tau1 tau2 size {vg_error 0.0} {clocked 0} {columns {time cm1 cm2 vgcm1 vgcm2 p1 p2 vcmi hold pd}}} {
+proc wake_run {path tau1 tau2 size {vg_error 0.0} {clocked 0} {vcmi_error 0.0}
+        {columns {time cm1 cm2 vgcm1 vgcm2 p1 p2 vcmi vcmi_ref hold pd}}} {
     set wake 1.1e-6
     set restart 2.3e-6
     set release 26.005e-6
@@ -58,10 +60,11 @@ proc wake_run {path tau1 tau2 size {vg_error 0.0} {clocked 0} {columns {time cm1
         set elapsed [expr {max(0.0, $t - $wake)}]
         set hold [expr {$t < $release ? 1.2 : 0.0}]
         set pd [expr {$t < $wake ? 1.2 : 0.0}]
-        set vg2 [expr {0.5 + $vg_error + ($t >= $release ? 0.05 : 0.0)}]
+        set vcmi [expr {0.5 + $vcmi_error}]
+        set vg2 [expr {$vcmi + $vg_error + ($t >= $release ? 0.05 : 0.0)}]
         set row [dict create time $t cm1 [expr {0.6 + $size * exp(-$elapsed / $tau1)}] \
-            cm2 [expr {0.6 + $size * exp(-$elapsed / $tau2)}] vgcm1 0.5 vgcm2 $vg2 \
-            p1 $p1 p2 $p2 vcmi 0.5 hold $hold pd $pd]
+            cm2 [expr {0.6 + $size * exp(-$elapsed / $tau2)}] vgcm1 $vcmi vgcm2 $vg2 \
+            p1 $p1 p2 $p2 vcmi $vcmi vcmi_ref 0.5 hold $hold pd $pd]
         lappend rows [lmap name $columns {dict get $row $name}]
     }
     runs::write $path $columns $rows
@@ -105,12 +108,27 @@ test wake-vg-known {integrator 2's virtual ground 4 mV below vcmi at the end of 
         [near [lindex [dict get $figures release_us] 0] 24.91 1e-3]
 } -result {ok ok ok}
 
-test wake-vg-order {the virtual-ground error is read on each integrator, whichever is off} -body {
+test wake-vg-above {a virtual ground 7 mV above vcmi reads 7 mV, as one below does} -body {
     set folder [fresh vgabove]
     wake_run [file join $folder wake.txt] 1e-6 1e-6 0.3 0.007
     set errors [dict get [post $folder] vg_cm_err_mv]
     list [near [lindex $errors 0] 0.0 1e-6] [near [lindex $errors 1] 7.0 1e-6]
 } -result {ok ok}
+
+test wake-vcmi-high {a vcmi still 6 mV high at the end of hold reads 6 mV on both virtual grounds} -body {
+    set folder [fresh vcmihigh]
+    wake_run [file join $folder wake.txt] 1e-6 1e-6 0.3 0.0 0 0.006
+    set figures [post $folder]
+    list [near [lindex [dict get $figures vg_cm_err_mv] 0] 6.0 1e-6] \
+        [near [lindex [dict get $figures vg_cm_err_mv] 1] 6.0 1e-6] \
+        [near [lindex [dict get $figures vcmi_err_mv] 0] 6.0 1e-6]
+} -result {ok ok ok}
+
+test wake-settle-coarse {a common mode that settles inside the deck's span at 1 pC is refused} -body {
+    set folder [fresh slowcm]
+    wake_run [file join $folder wake.txt] 1e-6 3e-6 0.3
+    post $folder
+} -returnCodes error -match glob -result {*settles at*inside the run at 1 pC*}
 
 test wake-unsettled {a common mode still off at the end fails} -body {
     set folder [fresh unsettled]
@@ -120,7 +138,7 @@ test wake-unsettled {a common mode still off at the end fails} -body {
 
 test wake-no-pd {a record without pd fails} -body {
     set folder [fresh nopd]
-    wake_run [file join $folder wake.txt] 1e-6 1e-6 0.3 0.0 0 {time cm1 cm2 vgcm1 vgcm2 p1 p2 vcmi hold}
+    wake_run [file join $folder wake.txt] 1e-6 1e-6 0.3 0.0 0 0.0 {time cm1 cm2 vgcm1 vgcm2 p1 p2 vcmi vcmi_ref hold}
     post $folder
 } -returnCodes error -match glob -result {*pd*}
 
