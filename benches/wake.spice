@@ -29,18 +29,7 @@ xref ibias_ref vbn_ref vbnc_ref vbpc_ref vbp_ref vbcm_ref vcmi_ref 0 vbench 0 ol
 * hold falls about 25.75 us in, 24 us after fclk restarts
 .tran 5n 26u uic
 .control
-* the common mode settles in the first 10 us after pd falls, and the virtual grounds are held
-* at vcmi until hold falls, so 11 us to 24.5 us run at a charge tolerance of 1 pc and the rest at
-* the sign-off options' 1 fc, as in startup; delete all drops each stop, or resume would stop at once
-stop when time > 11u
 run
-delete all
-option chgtol=1e-12
-stop when time > 24.5u
-resume
-delete all
-option chgtol=1e-15
-resume
 let cm1 = (v(xdut.v1p) + v(xdut.v1n)) / 2
 let cm2 = (v(outp) + v(outn)) / 2
 let vgcm1 = (v(xdut.vg1p) + v(xdut.vg1n)) / 2

@@ -21,21 +21,11 @@ set ends [lsort -real [concat [meas::phase_ends $time $p1] [meas::phase_ends $ti
 set first_end [lindex [meas::after_time $ends $wake] 0]
 meas::figure wake_cm_us [expr {(max($settled, $first_end) - $wake) * 1e6}]
 
-# the deck runs from 11 us to 24.5 us at a charge tolerance of 1 pC, so the settling time and
-# the reading at the end of hold must both lie outside that span
-set coarse {11e-6 24.5e-6}
-if {$settled > [lindex $coarse 0]} {
-    return -code error "the common mode settles at $settled s, inside the run at 1 pC from [lindex $coarse 0] s"
-}
-
 # virtual grounds at the last phase end of hold, against the vcmi of a bias block that was never
 # powered down; the filter's own vcmi is printed against the same reference
 set last [lindex [lmap end $ends {if {$end > $wake && $end < $release} {set end} else continue}] end]
 if {$last eq ""} {
     return -code error "no phase end between pd falling at $wake s and hold falling at $release s"
-}
-if {$last < [lindex $coarse 1]} {
-    return -code error "hold ends at $last s, inside the run at 1 pC that ends at [lindex $coarse 1] s"
 }
 set reference [meas::sample $time $vcmi_ref [list $last]]
 foreach name {vgcm1 vgcm2} {

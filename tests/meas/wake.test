@@ -124,12 +124,6 @@ test wake-vcmi-high {a vcmi still 6 mV high at the end of hold reads 6 mV on bot
         [near [lindex [dict get $figures vcmi_err_mv] 0] 6.0 1e-6]
 } -result {ok ok ok}
 
-test wake-settle-coarse {a common mode that settles inside the deck's span at 1 pC is refused} -body {
-    set folder [fresh slowcm]
-    wake_run [file join $folder wake.txt] 1e-6 3e-6 0.3
-    post $folder
-} -returnCodes error -match glob -result {*settles at*inside the run at 1 pC*}
-
 test wake-unsettled {a common mode still off at the end fails} -body {
     set folder [fresh unsettled]
     wake_run [file join $folder wake.txt] 1e-6 30e-6 0.3
