@@ -1,7 +1,7 @@
-olobiquad wake: wake-up from power-down at code 0, vcmi and the virtual grounds starting at vdd
+olobiquad wake: wake-up from power-down at code 0, vcmi and the virtual grounds starting at vdd, the outputs at vss
 .include $ROOT/ip/olobiquad.spice
 .include $ROOT/benches/sar_load.spice
-.param t_ramp=200n t_rst=600n
+.param t_ramp=1n t_rst=600n
 .param fsel0=0 fsel1=0 fsel2=0
 .include $ROOT/benches/harness.spice
 .param pd_start=1 pd_end=0 t_pd=1u
@@ -20,8 +20,11 @@ iref vbench ibias_ref 10u
 cref ibias_ref 0 1p
 xref ibias_ref vbn_ref vbnc_ref vbpc_ref vbp_ref vbcm_ref vcmi_ref 0 vbench 0 olobiquad_bias
 
-* power-down pulls vcmi and, through the reset switches, every virtual ground to vdd
+* power-down pulls vcmi and, through the reset switches, every virtual ground to vdd, while the
+* floating outputs leak down to vss (within 100 us at ss_1p08V_85C). that is the state after a long
+* power-down and the slowest for vcmi, which must then recharge the integrating capacitors
 .ic v(xdut.vcmi)={vdd} v(xdut.vg1p)={vdd} v(xdut.vg1n)={vdd} v(xdut.vg2p)={vdd} v(xdut.vg2n)={vdd}
++ v(xdut.v1p)=0 v(xdut.v1n)=0 v(outp)=0 v(outn)=0
 
 .save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.p2) v(xdut.hold) v(pd)
 + v(xdut.vg1p) v(xdut.vg1n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi) v(vcmi_ref)

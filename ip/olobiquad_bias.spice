@@ -60,9 +60,11 @@ xccr cr vss cap_cmim w=30u l=30u
 
 * vcmi replica of shunt and follower
 * the shunt copy runs at a low current density, so vcmi sits mid-window instead of at the follower's edge
-xmshr ys ys vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=0 ad=0 ps=0 pd=0
-xmfr vcmi vcmi ys ys sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
-xmncm vcmi dr vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0 ad=0 ps=0 pd=0
+* four times the fingers at that density, so that the sink (1.7 uA) brings vcmi back from vdd well
+* inside hold after power-down, with the integrators' outputs starting near vss
+xmshr ys ys vdd vdd sg13_lv_pmos w=80u l=1u ng=16 as=0 ad=0 ps=0 pd=0
+xmfr vcmi vcmi ys ys sg13_lv_pmos w=32u l=1u ng=8 as=0 ad=0 ps=0 pd=0
+xmncm vcmi dr vss vss sg13_lv_nmos w=4u l=1u ng=4 as=0 ad=0 ps=0 pd=0
 
 * power-down pulls
 * minimum-length nmos leak least in this kit, a few pA against 2 to 10 uA on each line
@@ -78,7 +80,7 @@ xmoffgr gr pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 * vcmi at vdd turns every follower and input device off through the closed reset switches.
 * left floating, it is charged by the replica diodes while shunt, input device and nmos diode
 * still conduct. 1 um charges it and the top plates well inside 2 us and leaks tens of pA at
-* most, against the 0.43 uA sink
+* most, against the 1.7 uA sink
 xmoffcmi vcmi pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
 * decoupling
