@@ -1653,3 +1653,464 @@ phase 1 ended (taken back since, see the design failures), and the reference is 
 without wiring parasitics against the extracted OTA. The reference's static output common mode
 sits 15 to 19 mV off vcm (``ota_idle``), since its sinks are sized from the replica's densities
 rather than trimmed.
+
+
+Sequencer corner code and power-down
+------------------------------------
+
+The sequencer divides clk by 2^fsel into fclk, which clocks the clock generator in place of clk.
+At code 0 fclk is clk itself. At every other code it is a toggle register's output, high for
+2^(fsel-1) clk periods and low for as many. The code register loads {fsel2, fsel1, fsel0} on each
+rising clk edge while fclk is stopped and the sequencer is idle (rst_n low or pd high, both seen
+through two-register synchronisers), so a code changed while the filter runs is taken only at the
+next reset or wake-up.
+
+The edge that restarts fclk counts as fclk cycle 1. Hold and ready change only on the clk edges
+that raise fclk. Hold falls when the count reaches 48 and ready rises at 224. At code 0 this is
+the 50th and the 226th rising clk edge after rst_n rises, exactly as before the corner code was
+added, so every locked figure of the whole-circuit testbenches stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - fclk
+     - hold
+     - ready
+   * - rst_n falls
+     - high at once
+     - high at once
+     - low at once
+   * - rst_n rises
+     - restarts on the 3rd rising clk edge
+     - falls 48 fclk cycles later
+     - rises 224 fclk cycles later
+   * - pd rises
+     - stops high on the first fclk rising edge from the 3rd clk edge on
+     - high on that edge
+     - low on that edge
+   * - pd falls
+     - restarts on the 3rd rising clk edge, at the earliest two edges after the stop
+     - as after rst_n
+     - as after rst_n
+
+Power-down therefore takes effect within SyncEdges + 2^fsel rising clk edges of pd (2 + 1 at code
+0, 2 + 128 at code 7). A pd pulse seen by the synchroniser is kept as a request until fclk has
+stopped, so a pulse of two clk periods at code 7 still stops fclk and runs hold and ready again.
+This matters because the bias block acts on pd directly and leaves the filter's state disturbed.
+A pulse shorter than two clk periods may be missed, so pd must stay high for at least two clk
+periods, and fsel must be stable from two clk periods before rst_n or pd is released.
+
+rst_n stops fclk high asynchronously, which can cut the running low phase short. This is kept.
+Hold rises at the same moment and the filter's state is discarded, and fclk can only rise early,
+which starts phase 1 and opens the clock generator's reset latch rather than closing it. The
+asynchronous stop is also what makes fclk, hold and ready known from the moment rst_n falls,
+without a clock edge. The shortest-phase figures below leave out the phase that rst_n cuts.
+
+Logic testbenches
+-----------------
+
+The ``logic`` testbench (``benches/logic_tb.sv`` run by ``benches/logic.tcl``) drives the RTL and
+the real-number model from the same clk, rst_n, fsel and pd. Its expected fclk, hold and ready
+come from counting rising clk edges from each release, following the rules above, and are
+compared 10 ns after every clk edge and 1 ns after rst_n falls. The model's ready is compared
+with the sequencer's at the same instants. The stimulus covers:
+
+* code 0 from power-up, reset while ready, during hold and between hold and ready, and rst_n
+  glitches of 50 ns and 200 ns,
+* every code from 1 to 7 from reset, the code set while rst_n is low,
+* fsel changed twice while running at code 3 (no effect), and while running at code 5 (taken at
+  the next wake-up),
+* pd during hold at code 2, in the middle of a high fclk phase at code 4 with a new code taken at
+  wake-up, in the middle of a low fclk phase after ready at code 5, after ready at code 0, a pd
+  pulse of two clk periods at code 7, and pd toggled during reset and held across the release of
+  rst_n at code 1.
+
+After pd rises, fclk must be high, hold high and ready low by the (2 + 2^fsel)-th rising clk edge.
+Each of the 20 ready rises must find the model's output within 0.1% of its final value. The
+testbench also prints the shortest high or low time of fclk in clk periods, at codes 1 to 7
+(``fclk_min_clk``, at least 1 clk period) and at code 0 (``fclk0_min_clk``, at least 0.5). At code
+0 fclk is clk, whose phases are half a clk period, so one clk period cannot be had there by
+construction. A phase counts at code 0 when code 0 is in effect at either of its ends. A zero
+length phase, a glitch, reads 0.
+
+The reset test (``benches/reset_tb.sv``) starts with rst_n, fsel and pd unknown, asserts rst_n,
+then sets fsel and toggles pd twice during reset, releases at code 2, cycles pd once while ready
+and resets again to code 0. Every clk edge after rst_n first falls is sampled, and an unknown
+fclk, hold or ready fails it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - logic.failures
+     - 0
+     - 0
+   * - logic.unknown_outputs (2622 samples)
+     - 0
+     - 0
+   * - logic.fclk_min_clk (6525 phases)
+     - 1.0000
+     - at least 1
+   * - logic.fclk0_min_clk (3483 phases, 15 cut by rst_n and left out)
+     - 0.5000
+     - at least 0.5
+
+These are from ``signoff sim signoff/olobiquad.toml logic --corner tt_1p20V_27C`` of 2026-12-24,
+which took 8.8 s of wall time in Icarus and no ngspice time.
+
+Both planted logic faults fail ``logic_bench`` when their patch is applied to a copy of the
+project and ``benches/logic.tcl`` is run there. The code register loading on every edge
+(``seq_code_loads_running``) gives 5654 failures, the first when fsel changes at code 3, and it
+also reads a zero-length fclk phase at code 0. Hold released one cycle early
+(``seq_hold_one_short``) gives 1164 failures.
+
+The divided sequencer on its cells
+----------------------------------
+
+``make seq-check`` runs the synthesised sequencer at typical from reset to ready at code 0, then
+raises fsel0 while running, asserts pd after ready, releases it with code 1 taken, and runs until
+hold falls at code 1 (165 us). Every change of fclk, hold, ready, the two synchronisers' outputs,
+the pd request, code bit 0 and count bits 1 to 7 is compared with the RTL under the same
+stimulus.
+
+In the run of 2026-12-24 all 828 edges matched, none was missing or extra, and the largest delay
+after the RTL edge was 1.006 ns, on the first fall of fclk at code 1. fclk stayed above 1.1995 V
+through the restart at code 0 after reset and from the stop for pd to its first fall at code 1,
+so neither restart dipped it. ngspice took 2755 s (the earlier check of 114 us on 12 registers
+took 441 s), so it stays a make target and not a sign-off testbench.
+
+Routed sequencer with the corner code
+-------------------------------------
+
+fsel and pd are timed as inputs with 100 ns of input delay, as rst_n is. fclk, hold and ready are
+timed as outputs against the falling clk edge rather than the next rising one, because at code 0
+fclk falls there and closes the clock generator's reset latch, so hold must have settled by
+then. No register inside is clocked by fclk, so fclk needs no generated clock and is timed as an
+output from clk. The routed block holds 26 registers among 192 cells, 30 of them repair
+buffers, and its die is 149 um square at 20% utilisation.
+
+In ``signoff sim signoff/olobiquad.toml flow --corner tt_1p20V_27C`` of 2026-12-24 the flow routed
+in 81 s with no route violation. The worst setup slack was 147.54 ns (slow corner) and the worst
+hold slack 0.1416 ns (fast corner), 0.4996 ns at the slow corner.
+
+At code 0 the gate that makes fclk combines clk with the register that stops fclk. When fclk
+restarts at code 0, clk must reach that gate before the register's output changes, or fclk
+dips low for a moment. The flow's STA infers no clock-gating check there, so the margin was
+read from the routed block with OpenSTA, one Liberty corner at a time and with the 5% derate.
+At the fast corner clk has passed the gate by 0.21 ns after the edge at the latest and the
+register's output arrives at 0.39 ns at the earliest, a margin of 0.18 ns. At the slow corner
+the times are 0.49 ns and 0.92 ns, a margin of 0.43 ns. No row holds this margin, so it must be
+read again whenever the block is routed anew.
+
+Design failures of the corner code
+----------------------------------
+
+Short pd pulses ignored
+   The first cut stopped fclk only if the synchronised pd was still high on the next fclk rising
+   edge, so at code 7 a pd pulse shorter than 64 us left hold low and ready high while the bias
+   block had been cut. The logic testbench's pulse of two clk periods caught it. A request
+   register now keeps a pd seen while running until fclk has stopped.
+
+Code loaded on the edge that restarts fclk
+   The first cut loaded the code on every edge while stopped, including the edge that restarts
+   fclk, so the mux select of fclk and the stop signal changed together and the gates could
+   glitch fclk. The code now loads only while stopped and idle. The pd request keeps the
+   sequencer idle for one edge after a stop, so a wake-up that follows a short pulse still takes
+   the code.
+
+Stubborn route violation at the side pins
+   With pins on Metal3 at the side edges, the detailed router met a spacing error between clk and
+   VDD and took 70 s of stubborn-tile iterations to clear it (159 s for the whole flow). With every
+   pin on Metal2 at the top and bottom edges the flow takes 81 s.
+
+
+Power-down
+----------
+
+pd (active high, vdd_dig logic) puts the filter to sleep. The sequencer forces hold, stops fclk
+high at the next rising edge of fclk and drops ready, so phase 1 stays asserted, the reset
+switches stay closed and no switch toggles. The bias block and the clock generator take pd as it
+comes, without synchronisation, and the bias block makes its complement (pdb) with its own
+inverter.
+
+In the bias block an NMOS switch in series with the input diode opens and the diode's gate line
+(ib) is pulled to vss, so the outside current no longer enters. The PMOS mirror gates and PMOS bias
+lines are pulled to vdd and the NMOS bias lines to vss. vcmi is pulled to vdd, and every virtual
+ground follows it through the closed reset switches, so every follower and input device of both
+OTAs is off and each OTA stack has at least one device off. vbcm is not held. The clock generator
+holds sar low, so the SAR is not left on the output.
+
+.. list-table:: Power-down switches
+   :header-rows: 1
+
+   * - Device
+     - Node
+     - In power-down
+     - Size
+     - Reason for the size
+   * - xmcut
+     - ibias to ib
+     - open
+     - NMOS 20 um / 0.5 um, 4 fingers
+     - about 10 mV of drop at 10 uA at ss_1p08V_m20C
+   * - xmoffib, xmoffbn, xmoffbnc, xmoffdr
+     - ib, vbn, vbnc, dr
+     - to vss
+     - NMOS 0.3 um / 0.13 um
+     - minimum length leaks least in this kit
+   * - xmoffgq, xmoffgr, xmoffbp, xmoffbpc
+     - gq, gr, vbp, vbpc
+     - to vdd
+     - PMOS 0.5 um / 0.5 um
+     - a few pA when off
+   * - xmoffcmi
+     - vcmi
+     - to vdd
+     - PMOS 1 um / 0.5 um
+     - charges vcmi and the top plates well inside 2 us
+   * - xn_sarpd, xp_sarpd (clock generator)
+     - sar
+     - to vss
+     - NMOS 0.5 um, PMOS 4 um in series with the sar driver's own 2 um
+     - the rising edge of sar slows only a little
+
+When running, every switch is off. The NMOS pulls at minimum length leak less than longer ones
+in the installed models, because the threshold voltage falls with length. A 1 um wide NMOS at
+0.6 V of drain and 0 V of gate carried 15 pA at 0.13 um against 170 pA at 0.5 um (typical),
+19 pA against 470 pA at ss_1p08V_85C and 10 pA against 74 pA at ff_1p32V_m20C. A 1 um by 0.5 um
+PMOS carried 4 pA, 20 pA and 1.3 pA. The least current on a line with a switch is 1.7 uA (vcmi's
+sink, typical). The series switch is outside the mirror, so its drop only lifts the ibias pin.
+Hand operating points of the bias block read 5.3 mV of drop at typical and 11 mV at
+ss_1p08V_m20C, and every bias voltage within 1 uV of the block without switches at typical. The
+outside source's 1 Mohm turns the drop into 5 to 11 nA (0.1%) less bias current.
+
+The vcmi replica (shunt copy, follower copy and sink) has four times the fingers it had before
+power-down existed, at the same current density, so vcmi is unchanged (0.5679839 V against
+0.5679848 V in a hand operating point at typical) and its sink carries 1.7 uA instead of
+0.43 uA. The bias block draws 1.3 uA more. The stronger sink is needed for wake-up, as follows.
+
+When pd falls, the series switch closes and the bias block restarts from ibias, since it has no
+self-biased loop. The sequencer restarts fclk and runs hold (48 cycles) and ready (176 cycles
+after hold) as after reset. The common-mode loops pull both integrators' outputs to vcm within a
+few microseconds. The virtual grounds and vcmi come down from vdd through the replica's sink,
+which also has to recharge the integrating capacitors, because the floating outputs leak towards
+vss during power-down while the virtual grounds are held at vdd.
+
+Power-down results
+~~~~~~~~~~~~~~~~~~
+
+Figures are from single ``signoff sim`` runs on the schematic with the extracted OTA
+(2026-12-24). The ngspice times were read with ``scripts/bench_times.tcl`` on a machine shared
+with other runs.
+
+.. list-table:: Power-down current (uA), vdd and vdd_dig, 2 us and 100 us after pd rises
+   :header-rows: 1
+
+   * - Corner
+     - at 2 us
+     - at 100 us
+     - vdd_dig part
+     - ngspice time (s)
+   * - tt_1p20V_27C
+     - 0.101
+     - 0.066
+     - 0.023, 0.020
+     - 31.2
+   * - ss_1p08V_85C
+     - 0.206
+     - 0.040
+     - 0.016, 0.015
+     - 30.2
+   * - ss_1p08V_m20C
+     - 0.036
+     - 0.015
+     - 0.015, 0.014
+     - 26.2
+   * - ff_1p32V_m20C
+     - 0.091
+     - 0.061
+     - 0.044, 0.033
+     - 27.3
+
+sar stays below 0.001 mV and ready below 0.0001 mV in power-down at every corner. The vdd_dig part
+holds only the kit buffers of the sequencer's co-simulated view, not its flip-flops (see the open
+points below).
+
+.. list-table:: Wake-up at code 0, outputs starting at vss
+   :header-rows: 1
+
+   * - Corner
+     - wake_cm (us)
+     - wake_vg (mV), integrators 1 and 2
+     - vcmi against the reference (mV)
+     - ngspice time (s)
+   * - tt_1p20V_27C
+     - 4.59
+     - 0.011, 0.036
+     - 0.024
+     - 387.4
+   * - ss_1p08V_85C
+     - 5.01
+     - 0.42, 0.47
+     - 0.43
+     - 357.6
+   * - ss_1p08V_m20C
+     - 3.13
+     - 0.57, 0.59
+     - 0.57
+     - 396.3
+   * - ff_1p32V_m20C
+     - 4.59
+     - 0.43, 0.44
+     - -0.42
+     - 352.7
+
+The planted fault (vcmi pulled to vss in power-down) read 148 uA at tt_1p20V_27C and 45 uA at
+ss_1p08V_m20C in ``pd_current`` on a patched copy.
+
+Running circuit with the power-down switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The running circuit was compared by one ``signoff sim`` run of each testbench below at
+tt_1p20V_27C on an unchanged copy of the design before power-down and on the design with it
+(``clkgen`` before the vcmi replica was widened, which it does not contain).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - With power-down
+   * - ``clkgen.nonoverlap_ns``
+     - 4.092, 4.154
+     - 4.091, 4.149
+   * - ``clkgen.sar_margin_ns`` (p2 to sar rising, sar falling to p2)
+     - 4.075, 4.166
+     - 4.172, 4.164
+   * - ``clkgen.delay_ns``
+     - 3.008, 3.006
+     - 3.007, 3.004
+   * - ``clkgen.idd_ua``
+     - 4.6024
+     - 4.6058
+   * - ``loop_dm.pm_dm``, least of four
+     - 62.6008
+     - 62.6019
+   * - ``loop_dm`` vcmi (V)
+     - 0.567983
+     - 0.567996
+   * - ``fvf.pm_deg``
+     - 58.544, 58.823
+     - 58.544, 58.823
+   * - ``vbcm_loop.pm_deg``
+     - 55.319
+     - 55.319
+   * - ``output_stage`` static, peak (uA)
+     - 27.372, 72.033
+     - 27.372, 72.036
+   * - ``output_stage.stack_margin_mv``, least
+     - 60.879
+     - 60.876
+   * - ``startup`` (rail 1) cm1, cm2 error (mV)
+     - -0.586, -0.645
+     - -0.581, -0.639
+   * - ``startup.cm_settle_us``
+     - 5.206
+     - 5.154
+   * - ``startup.vg_cm_err_mv``
+     - 2.325, 3.300
+     - 2.460, 2.900
+   * - ``offset`` sigma (mV), 50 samples
+     - 1.471
+     - 1.860
+   * - ``offset.out_cm_err_mv``, mean and three sigma
+     - -8.176, 7.599
+     - -8.357, 7.038
+   * - ``offset`` vcmi sigma (mV)
+     - 5.7
+     - 4.2
+
+The sar driver's stacked PMOS delays the rising edge of sar by 0.1 ns. The ibias pin sits 5 mV
+higher, so the testbenches' 1 Mohm carries 5 nA less, which moves vcmi by 13 uV. The wider vcmi
+replica lowers vcmi's mismatch sigma from 6.6 mV (switches alone, same draws) to 4.2 mV and
+moves the start-up figures by up to 0.4 mV. The offset figures
+moved because the kit draws mismatch per device in netlist order, and the twelve new devices
+shift every later draw. The earlier design with twelve inert devices of the same sizes in the
+same places read 1.86007 mV and -8.3572 mV, against 1.860097 mV and -8.3572 mV with the switches
+(before the replica was widened). Each figure is one estimate with about 10% standard error.
+
+Power-down testbenches
+~~~~~~~~~~~~~~~~~~~~~~
+
+``pd_current`` runs the whole filter from power-up at code 0 and raises pd 1.5 us in, after
+rst_n has released the sequencer. It reads the average current of vdd and vdd_dig together over
+four clock periods from 2 us and from 100 us after pd rises, and prints both. The circuit is
+static in power-down, so the deck lets the time step grow to 2 us. The clock runs from power-up
+through the first reading, rests low from 5.52 us, and restarts in phase 1.5 periods before the
+second reading (``alter`` of the harness's clock source), because in power-down it reaches only
+the sequencer, whose current follows it at once. A run with the clock running throughout and the
+step held at 5 ns read 0.0998 uA and 0.0673 uA at typical (396 s of ngspice time), against
+0.1010 uA and 0.0655 uA with the clock at rest (31 s), before the vcmi replica was widened. The
+deck also prints the highest level of sar and ready in power-down.
+
+``wake`` starts from power-up with pd high, vcmi and the virtual grounds at vdd and the outputs
+of both integrators at vss (``.ic``), lowers pd 1 us in and runs at the sign-off options until
+hold falls, about 24.75 us after pd. ``meas/wake_post.tcl`` reads the time from pd falling until
+both output common modes stay within 10 mV of vcm (``meas::cm_settle`` on the record from pd
+falling), and each integrator's virtual-ground common mode at the last phase end of hold against
+the vcmi of a second bias block in the deck that never powers down.
+
+Both testbenches add a PMOS diode from the outside bias source's node to vbench. With the input
+diode cut, the harness's ideal 10 uA source would otherwise drive the ibias pin to about 10 V
+through its 1 Mohm. A real PMOS source stops near its own supply.
+
+Design failures of the power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vcmi too slow to come back after power-down
+   With the earlier replica sink (0.43 uA at typical, about 0.3 uA at ss_1p08V_m20C), vcmi fell
+   about 30 mV a microsecond at ss_1p08V_m20C and was still 9.7 mV above the reference when hold
+   ended, with the outputs where power-up had left them (about 0.8 V). ``pd_current`` records
+   showed the floating outputs leaking towards vss in power-down (0.79 V to 0.37 V within 100 us
+   at typical, 0.73 V to 4 mV at ss_1p08V_85C), and from outputs at vss the virtual grounds ended
+   hold 29.9 mV above the reference. The replica now has four times its fingers at the same
+   density, which reads 0.59 mV there, and the testbench starts from outputs at vss.
+
+The review's supply path was too weak to catch
+   With the vcmi pull-up left out, one ``pd_current`` run (earlier replica) read 0.60 uA at 2 us
+   and 0.16 uA at 100 us at typical and 0.058 uA at ss_1p08V_m20C, against 0.10 uA with it.
+   That is about 0.15 uA a side, less than the 0.5 to 1 uA a side that the review of the
+   power-down plan estimated for the earlier, larger OTA, and within the 1 uA row. The pull-up
+   stays, and the planted fault pulls vcmi to the wrong rail instead.
+
+Virtual grounds read against the filter's own vcmi
+   The reset switches tie the virtual grounds to vcmi all through hold, so the first ``wake``
+   run read 0.013 mV whether vcmi had come back or not. The testbench now reads them against a
+   bias block that never powers down.
+
+Charge tolerance in hold
+   ``wake`` at 1 pC from 11 us to 24.5 us, as ``startup`` runs, took 233 s against 303 s at
+   typical but moved the final output common modes by 1.5 mV and vcmi at the end of hold by
+   1.6 mV. A run at 10 fC throughout took 264 s. The testbench keeps 1 fC.
+
+Step capped by the print step
+   ngspice caps the step at tstep when no maximum step is given, so the first ``pd_current``
+   deck (``.tran 5n 104u``) took 396 s for a static circuit. The deck now gives a 2 us maximum
+   step and rests the clock between the readings.
+
+Open points of the power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sequencer enters the whole-circuit testbenches as a co-simulated view whose vdd_dig
+current is only that of its kit buffers. Hand runs of the synthesised sequencer (115 cells,
+25 flip-flops) in power-down with the clock running read 0.94 uA at tt_1p20V_27C, 1.52 uA at
+ff_1p32V_m20C and 0.72 uA at ss_1p08V_85C from vdd_dig, mostly the flip-flops' clock load. With
+the analog part this exceeds the 1 uA budget at typical and at ff_1p32V_m20C, which
+``pd_current`` does not show. The sequencer would have to stop the clock of everything but its pd
+synchroniser in power-down, and the row would need the cells' current.
+
+``wake`` costs about 350 to 400 s a corner, about 1,500 s for the four corners, and
+``pd_current`` about 30 s a corner, twice over with the planted fault.
