@@ -24,6 +24,12 @@ peak current is held for about 21 ns, not a spike. The drawn OTA, noise and THD 
 D12 to D15 come from that review. The fixes of D12 (the first of the two sizings) and D14 are
 made, D13 is stated in the design notes, and D15 is settled in the pending list.
 
+The plan of the parts beyond the specification (the corner code, power-down, the second section
+and the drawn blocks) was read by a reviewer who had no part in it, against the netlists as
+built, and P1 to P5 come from that reading. The fixes of P1, P2, P4 and P5 are built with the
+corner code and power-down; P3 belongs to the second section, which is not built yet, and stands
+in ``signoff/pending``.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 9 27 24
@@ -276,3 +282,50 @@ made, D13 is stated in the design notes, and D15 is settled in the pending list.
      - minor
      - Rerun ``make crossings`` on the extracted OTA, then correct or remove the entry.
      - ``make crossings``
+   * - P1
+     - The run-time budget could not hold the new testbenches. The run needed 7,370 s, the
+       cascade's ``response`` and ``settling`` at four corners would add about 3,900 s, and a
+       10 kHz tone over a period after its ready would cost 1,300 to 1,600 s, over the 900 s
+       that one run may take.
+     - serious
+     - The ceiling is 9,900 s of ngspice time (30 minutes on 8 cores). Every new testbench is
+       costed by a measured run before its row is committed, the cascade's longest record is
+       carried by the model and a response run from reset, and savings come from the length and
+       settings of the testbenches.
+     - ``make times`` in CI; the measured cost of each new testbench in the design notes
+   * - P2
+     - Slow codes cannot be shown by whole-circuit transistor runs. Hold at code 7 is 6,144 clk
+       periods (3.07 ms), and a 150-cycle response costs 465 to 675 s at code 3 but 4,060 to
+       7,900 s at code 7.
+     - serious
+     - Whole-circuit transistor runs at codes 0 to 3 only. Codes 4 to 7 are shown by a block
+       testbench of one section with its OTAs, bias block and clock generator, a slow clock
+       from a divider of kit cells and its state set by .ic, whose leakage the model takes.
+     - ``code3_response`` and ``code3_dc_gain`` at ss_1p08V_85C; ``code7_offset_shift`` and
+       ``model_codes`` of ``codes`` at every corner
+   * - P3
+     - One ready count is too early for the fourth-order cascade. The high-Q pole's radius is
+       0.976 a cycle, so its natural response is still 0.245% at the 176th cycle after hold and
+       falls below 0.1% only at the 273rd, beyond an 8-bit count.
+     - serious
+     - ``olobiquad4`` raises ready at least 288 fclk cycles after hold with a 9-bit count, and
+       ``olobiquad`` keeps 176.
+     - pending: the second section is not built
+   * - P4
+     - Power-down left a supply path and claimed to hold vcmi. With the bias off the vcmi
+       replica's diodes keep charging vcmi, while shunt, input device and NMOS diode conduct
+       with no bias line in the path.
+     - moderate
+     - vcmi is pulled to vdd in power-down, which turns every follower and input device off, and
+       is not claimed to be held. Wake-up pulls it back inside hold, with a vcmi replica of four
+       times its fingers so that it returns in time from outputs that leaked to vss.
+     - ``pd_current`` 2 us and 100 us after pd rises, and ``wake_cm`` and ``wake_vg`` from a
+       wake-up with vcmi at vdd, at every corner; the planted fault that pulls vcmi to vss
+   * - P5
+     - The droop budget measured the wrong effect. Leakage into a virtual ground sees a fixed
+       voltage, so it adds a fixed charge each cycle, an output offset rather than a gain error,
+       about 3.0 mV for 40 uV of droop a phase, growing with 2^fsel and with temperature.
+     - moderate
+     - The budget is an output offset shift of at most 1 mV from code 0 to code 7, with gate
+       tunnelling counted and the cmfb node as its worst case.
+     - ``code7_offset_shift`` of ``codes`` at every corner
