@@ -925,7 +925,10 @@ Two further changes shorten the longest runs, each against a tighter run:
 * ``response`` now runs its whole record at 1 pC. On the intermediate drawing at tt_1p20V_27C
   (``signoff sim``, 2026-12-24, the span after 24.5 us at 1 pC) it read -3.0453 dB at 20 kHz
   and -0.011109 dB DC in 157.0 s, 0.0033 and 0.0002 dB from the reference above, where the
-  deck with 100 fC after 24.5 us read 0.0032 and 0.0014 dB from it.
+  deck with 100 fC after 24.5 us read 0.0032 and 0.0014 dB from it. On the kept drawing at
+  ff_1p32V_m20C (``signoff sim``, 2026-12-24, commit 4cc1b41 with the deck at 1 pC) it read
+  -3.0412 and -0.0080 dB in 198.2 s, against -3.0385 and -0.0122 dB at 100 fC in the sign-off
+  run of 4cc1b41.
 
 
 Drawn OTA
