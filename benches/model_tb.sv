@@ -9,6 +9,8 @@ module model_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic ready;
+    logic [2:0] code = 3'd0;
+    logic fell = 1'b0;
 
     real t_rst_ns, t_step_ns, t_end_ns, level, tone_hz, amplitude;
     string mode, record;
@@ -20,9 +22,9 @@ module model_tb;
         .vss     (0.0),
         .clk     (clk),
         .rst_n   (rst_n),
-        .fsel0   (1'b0),
-        .fsel1   (1'b0),
-        .fsel2   (1'b0),
+        .fsel0   (code[0]),
+        .fsel1   (code[1]),
+        .fsel2   (code[2]),
         .pd      (1'b0),
         .ibias   (ibias),
         .vcm     (vcm),
@@ -47,6 +49,12 @@ module model_tb;
     endfunction
 
     initial begin
+        integer number;
+        if ($value$plusargs("code=%d", number)) begin
+            if (number < 0 || number > 7)
+                $fatal(1, "model_tb: +code= must be 0 to 7");
+            code = number;
+        end
         if (!$value$plusargs("mode=%s", mode) || !(mode == "step" || mode == "tone"))
             $fatal(1, "model_tb: +mode= must be step or tone");
         if (!$value$plusargs("record=%s", record))
@@ -63,7 +71,7 @@ module model_tb;
         fd = $fopen(record, "w");
         if (fd == 0)
             $fatal(1, "model_tb: cannot write %s", record);
-        $fdisplay(fd, "time vin vout hold ready");
+        $fdisplay(fd, "time vin vout hold ready fell");
     end
 
     // clock and reset at the 50% points of the transistor harness's 1 ns edges
@@ -92,11 +100,15 @@ module model_tb;
         end
     end
 
-    // one row a cycle, just after the model updates its output at the end of p1
+    // one row a clk cycle, fell marking the rows that follow an end of p1
+    always @(negedge dut.fclk)
+        fell = 1'b1;
+
     always @(negedge clk) begin
         #0.25;
-        $fdisplay(fd, "%.9e %.12e %.12e %0d %0d", $realtime * 1e-9, inp - inn, outp - outn,
-                  dut.hold === 1'b0 ? 0 : 1, ready === 1'b1 ? 1 : 0);
+        $fdisplay(fd, "%.9e %.12e %.12e %0d %0d %0d", $realtime * 1e-9, inp - inn, outp - outn,
+                  dut.hold === 1'b0 ? 0 : 1, ready === 1'b1 ? 1 : 0, fell);
+        fell = 1'b0;
     end
 
     initial begin

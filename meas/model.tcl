@@ -2,6 +2,7 @@ namespace eval meas {
     variable settings {
         phase_ns ci1 cin cfb cd ci2 ca unit_ff gm_us cout_ff cin_ota_ff slew_ua offset_mv
     }
+    variable optional_settings {leak1_pa leak2_pa}
 }
 
 # width and length of the capacitor units, which every array must share
@@ -106,6 +107,7 @@ proc meas::output_loads {text cell outputs supplies} {
 # as "gain output dB" lines rising in output
 proc meas::model_settings {values gain} {
     variable settings
+    variable optional_settings
     set lines {}
     foreach name $settings {
         if {![dict exists $values $name]} {
@@ -114,8 +116,14 @@ proc meas::model_settings {values gain} {
         number $name [dict get $values $name]
         lappend lines [format "%s %.9g" $name [dict get $values $name]]
     }
+    foreach name $optional_settings {
+        if {[dict exists $values $name]} {
+            number $name [dict get $values $name]
+            lappend lines [format "%s %.9g" $name [dict get $values $name]]
+        }
+    }
     foreach name [dict keys $values] {
-        if {$name ni $settings} {
+        if {$name ni $settings && $name ni $optional_settings} {
             return -code error "model setting $name is unknown"
         }
     }

@@ -18,7 +18,9 @@ module olobiquad_model #(
     parameter real    WIRE_V1_FF  = 51.0,
     parameter real    WIRE_OUT_FF = 57.0,
     parameter real    SAR_FF      = 2000.0,
-    parameter real    SAR_LEVEL   = 0.0
+    parameter real    SAR_LEVEL   = 0.0,
+    parameter real    LEAK1_PA    = 0.0,
+    parameter real    LEAK2_PA    = 0.0
 ) (
     input  real  vdd,
     input  real  vdd_dig,
@@ -58,6 +60,7 @@ module olobiquad_model #(
     // settings, from the parameters or a file named by +olobiquad_params=
     real phase_ns, unit_ff, gm_us, cout_ff, cin_ota_ff, slew_ua, offset;
     real wire_vg_ff, wire_v1_ff, wire_out_ff, sar_ff, sar_level;
+    real leak1_pa, leak2_pa;
     real ci1, cin, cfb, cd, ci2, ca;
 
     // dc gain against differential output, and the input error it leaves
@@ -72,6 +75,9 @@ module olobiquad_model #(
     real sample_in, sample_v1, sample_v2;
     real vout;
     logic rst;
+
+    // time of the last fclk edge, for the length of each phase at a divided clock
+    real edge_ns;
 
     assign outp = vcm + 0.5 * vout;
     assign outn = vcm - 0.5 * vout;
@@ -133,13 +139,13 @@ module olobiquad_model #(
 
     // one phase of an integrator from its node charge, start value and load
     function automatic real phase(input real q, input real feedback, input real shunt,
-                                  input real load, input real start);
+                                  input real load, input real start, input real span);
         real beta, effective;
         beta = feedback / (feedback + shunt);
         effective = load + (1.0 - beta) * feedback;
         // slew_ua is the current of one side, and the state is differential
         return settle(start, settled(q, feedback, shunt), effective / (beta * gm_us),
-                      2.0 * slew_ua / effective, phase_ns);
+                      2.0 * slew_ua / effective, span);
     endfunction
 
     // virtual ground for node charge q and output v
@@ -211,6 +217,10 @@ module olobiquad_model #(
                     sar_ff = value;
                 else if (key == "sar_level")
                     sar_level = value;
+                else if (key == "leak1_pa")
+                    leak1_pa = value;
+                else if (key == "leak2_pa")
+                    leak2_pa = value;
                 else
                     $fatal(1, "olobiquad_model: %s: unknown setting %s", path, key);
             end
@@ -258,6 +268,8 @@ module olobiquad_model #(
         wire_out_ff = WIRE_OUT_FF;
         sar_ff = SAR_FF;
         sar_level = SAR_LEVEL;
+        leak1_pa = LEAK1_PA;
+        leak2_pa = LEAK2_PA;
         typical_gain;
         if ($value$plusargs("olobiquad_params=%s", path))
             read_settings(path);
@@ -284,21 +296,39 @@ module olobiquad_model #(
         clear;
         vout = 0.0;
         rst = 1'b1;
+        edge_ns = -1.0;
     end
+
+    // time since the last fclk edge, a half clk period before the first
+    function automatic real half_ns;
+        return edge_ns < 0.0 ? 250.0 : $realtime - edge_ns;
+    endfunction
+
+    // A divided clock lengthens each phase by its extra clk periods. The leakage into each
+    // virtual ground (differential, pA) adds its charge over the whole half period, the
+    // non-overlap included, in fF V.
+    task automatic leak(input real half);
+        q1 = q1 + 1e-6 * leak1_pa * half;
+        q2 = q2 + 1e-6 * leak2_pa * half;
+    endtask
 
     // end of p1: settle, sample, then the sampled charges join the virtual grounds in p2.
     // rst follows hold only in p1, as the clock generator's latch does.
     always @(negedge fclk) begin
-        real u, vg, out;
+        real u, vg, out, half, span;
+        half = half_ns();
+        span = phase_ns + (half > 250.0 ? half - 250.0 : 0.0);
+        edge_ns = $realtime;
         rst = hold !== 1'b0;
         if (rst) begin
             clear;
         end else begin
             u = unit_ff;
+            leak(half);
             vg = cin_ota_ff + wire_vg_ff;
-            v1 = phase(q1, ci1 * u, vg, cout_ff + wire_v1_ff + ca * u, v1);
+            v1 = phase(q1, ci1 * u, vg, cout_ff + wire_v1_ff + ca * u, v1, span);
             out = cout_ff + wire_out_ff + cfb * u + sar_ff;
-            v2 = phase(q2, ci2 * u, vg, out, v2);
+            v2 = phase(q2, ci2 * u, vg, out, v2, span);
         end
         sample_in = inp - inn;
         sample_v1 = v1;
@@ -313,22 +343,26 @@ module olobiquad_model #(
     // end of p2: integrate, then the sampling capacitors leave with their charge and
     // the SAR, precharged to sar_level, connects to the output
     always @(posedge fclk) begin
-        real u, vg, feedback, shunt, x, out;
+        real u, vg, feedback, shunt, x, out, half, span;
+        half = half_ns();
+        span = phase_ns + (half > 250.0 ? half - 250.0 : 0.0);
+        edge_ns = $realtime;
         if (rst) begin
             clear;
         end else begin
             u = unit_ff;
             vg = cin_ota_ff + wire_vg_ff;
+            leak(half);
 
             feedback = (ci1 + cd) * u;
             shunt = (cin + cfb) * u + vg;
-            v1 = phase(q1, feedback, shunt, cout_ff + wire_v1_ff, v1);
+            v1 = phase(q1, feedback, shunt, cout_ff + wire_v1_ff, v1, span);
             x = ground(q1, feedback, shunt, v1);
             q1 = ci1 * u * (x - v1) + vg * x;
 
             feedback = ci2 * u;
             shunt = ca * u + vg;
-            v2 = phase(q2, feedback, shunt, cout_ff + wire_out_ff, v2);
+            v2 = phase(q2, feedback, shunt, cout_ff + wire_out_ff, v2, span);
             x = ground(q2, feedback, shunt, v2);
             q2 = feedback * (x - v2) + vg * x;
         end

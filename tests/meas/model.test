@@ -125,6 +125,14 @@ gain 0 60.1
 gain 0.6 45.6
 }
 
+test settings-1.2 {leakage settings follow the others when given} -body {
+    lrange [split [meas::model_settings [dict merge $settings {leak2_pa -3.5 leak1_pa 12}] $gain] \n] 12 15
+} -result {{offset_mv 0} {leak1_pa 12} {leak2_pa -3.5} {gain -0.6 45.6}}
+
+test settings-1.3 {garbled leakage setting fails} -body {
+    meas::model_settings [dict merge $settings {leak1_pa 1e-3x}] $gain
+} -returnCodes error -match glob -result {leak1_pa is not a finite number*}
+
 test settings-2.1 {missing setting} -body {
     meas::model_settings [dict remove $settings gm_us] $gain
 } -returnCodes error -result {model setting gm_us is missing}
