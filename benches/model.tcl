@@ -62,6 +62,7 @@ deck response [string map [list @T_RST@ $t_rst @T_QUIET@ $t_quiet @T_STEP@ $t_st
 .include @ROOT@/ip/olobiquad.spice
 .include @ROOT@/benches/sar_load.spice
 .param t_ramp=200n t_rst=@T_RST@ t_step=@T_STEP@
+.param fsel0=0 fsel1=0 fsel2=0
 .include @ROOT@/benches/harness.spice
 
 vinp inp_src 0 pwl(0 @LOW@ {t_step} @LOW@ {t_step + 1n} @HIGH@)

@@ -1,7 +1,7 @@
 namespace eval meas {}
 
 apply {{directory} {
-    foreach name {check lsq table sample biquad coeff settle worst tone bench netlist spicelog simlog flowreport noise thd model changes symmetry startup tian} {
+    foreach name {check lsq table sample biquad coeff settle worst tone bench netlist spicelog simlog flowreport noise thd model changes symmetry startup tian codes} {
         uplevel #0 [list source [file join $directory $name.tcl]]
     }
 }} [file dirname [file normalize [info script]]]
