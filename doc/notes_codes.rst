@@ -1,0 +1,85 @@
+Slow codes
+==========
+
+The corner code divides clk by 2^fsel, so the response is fixed in fclk cycles and only what
+depends on absolute time changes with the code: charge lost at the virtual grounds and at the
+cmfb nodes during a phase of up to 32 us, and flicker noise in band. Three testbenches show the
+slow codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - What it runs
+     - Rows
+   * - ``codes``
+     - one section (two OTAs, network, bias block, clock generator and the bench SAR) at code 0,
+       then one slow cycle at code 7, and the real-number model at each of the eight codes with
+       the OTA and the leakage of the same corner
+     - code7_offset_shift, model_codes
+   * - ``code3_response``
+     - the whole circuit at code 3 (fclk = clk / 8), a step of 0.2 V differential in p2 after
+       the fifth sample after hold, 60 samples
+     - code3_response, code3_dc_gain
+
+Block record
+------------
+
+The section starts from ``.ic`` values of its code-0 state with zero input (virtual grounds,
+integrator outputs and cmfb nodes), read once from a run of the block testbench at
+tt_1p20V_27C. Hold is asserted for the first 2 us, so every corner brings its virtual grounds to
+its own vcmi, and the section then runs at code 0 until 4.05 us. rst_n of the sequencer falls
+there, in a phase 1 while clk is high, which stops fclk high at once, and the sequencer takes
+code 7 while stopped. The slow phase 1 lasts 33.5 us and the slow phase 2 32 us.
+
+The droop of an integrating capacitor is the change of its voltage (output less virtual ground)
+over a half period of fclk. It is taken from a least-squares slope in the settled part of each
+slow phase (3 us after the phase starts to 0.3 us before it ends), at instants midway between
+clk edges. The charge a cycle at code 0 is the same current over the code-0 half periods. The
+worst side of each integrator is taken as unmatched, and the loop's DC solution carries it to the
+differential output: CI1 / Cfb = 13.7 for integrator 1 and Cd CI2 / (Ca Cfb) = 23.6 for
+integrator 2. A netlist symmetric between its sides leaks equally on both, so this bound is what
+the row holds, not a differential figure that would read zero. The cmfb droop is the change of
+the output common mode less cmfb, which is the charge on the sense capacitors.
+
+The model takes the worst side's current into each virtual ground as a differential current and
+adds its charge over every half period. Its own offset shift from code 0 to code 7
+(``model_offset_shift_mv``) comes from the constant term of the fitted step response and agrees
+with the testbench's bound, which checks the two against each other. At code 0 the model is
+unchanged: its tone and step records at tt_1p20V_27C are identical to those of the model before
+the change, bit for bit.
+
+Results
+-------
+
+@RESULTS@
+
+Design failures
+---------------
+
+Gate current of the input quad sets the code-7 offset
+   At tt_1p20V_27C every virtual ground takes about 11 pA, the same on both sides, and the
+   integrating capacitors droop 92 to 237 uV in a 32 us phase against the 6 to 13 uV that the
+   budget allows. The droop has the same sign in both phases while the output common mode moves
+   in opposite directions, so it is charge that enters the virtual ground, not a common-mode
+   redistribution. It is gate tunnelling of the two 16 um2 PMOS gates (32 um / 0.5 um, eight
+   fingers) on each virtual ground: a hand operating point of one of them at tt_1p20V_27C, with
+   its gate at 0.564 V, source and well at an estimated 0.95 V and drain at 0.3 V, gives 6.5 pA
+   out of the gate. Treated as unmatched, it
+   bounds the code-7 shift at 11.2 mV against 1 mV. Not mended. A real mismatch of the gate
+   current between the sides is a fraction of it, but the row holds the unmatched bound. A fix
+   must cut the gate area on the virtual grounds or its current (smaller or thick-oxide input
+   devices, at the cost of offset, noise or headroom) or keep the slowest codes out of the range.
+
+The transistor divider stopped ngspice
+   A ripple divider of seven sg13g2_dfrbp_1 flip-flops and a sg13g2_mux2_1 made the slow clock
+   in the first block testbench. In every whole-section run ngspice stopped with "Timestep too
+   small" 0 to 0.6 ns into a clk edge of the slow phase, at 5.5 to 26 us, whatever was tried: a
+   kit buffer in front of the divider, 2 ns edges, step caps of 5, 20 and 50 ns, trtol = 1,
+   maxord = 1, method = trap, KLU, itl4 = 100, rshunt = 1e14 and cshunt. The divider alone ran
+   140 us. The block testbench now takes fclk from the sequencer, co-simulated as in every
+   whole-circuit run, with its kit buffers at the inputs and outputs.
+
+Phase length of the model at a divided clock
+   The model's settling span was a fixed 240 ns. It is now 240 ns plus the clk periods by which
+   the half period exceeds 250 ns, which leaves code 0 exactly as it was.
