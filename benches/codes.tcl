@@ -71,6 +71,15 @@ if {[catch {
             {expr {($x + $y) / 2.0 - $c}}]
     }
 
+    # common mode of each integrator's outputs against vcm where the first window starts,
+    # to show that the code-0 state has settled
+    set first [expr {[lindex $phases 0 1] + $settle}]
+    foreach {name pair} {cm1 {v(v1p) v(v1n)} cm2 {v(outp) v(outn)}} {
+        lassign $pair a b
+        set common($name) [expr {([meas::sample $time [dict get $table $a] $first] \
+            + [meas::sample $time [dict get $table $b] $first]) / 2.0 - 0.6}]
+    }
+
     # clk edges every 250 ns from 250.5 ns, the middle of each edge of the bench's source
     set slopes {}
     foreach phase $phases {
@@ -194,6 +203,8 @@ dict for {name values} $droop {
         meas::figure droop_${name}_${which}_uv [expr {[dict get $values $which 7] * 1e6}]
     }
 }
+meas::figure cm1_err_mv [expr {$common(cm1) * 1e3}]
+meas::figure cm2_err_mv [expr {$common(cm2) * 1e3}]
 meas::figure offset_code0_mv [expr {$bound(0) * 1e3}]
 meas::figure offset_code7_mv [expr {$bound(7) * 1e3}]
 meas::figure offset_shift_mv [expr {$shift * 1e3}]

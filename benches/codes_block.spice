@@ -59,11 +59,10 @@ xota2 vg2n vg2p outp outn cmfb2 vcm vbn vbnc vbpc vbp vbcm p1 p1b p2 p2b vdd 0 o
 xnetwork vg1p vg1n v1p v1n vg2p vg2n outp outn inp inn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd 0 olobiquad_network
 xsar outp outn sar prep pren vbench 0 bench_sar
 
-* state of the filter at code 0 with zero input in phase 1, read once from a run of this
-* testbench at tt_1p20V_27C (virtual grounds at vcmi); the cycles before the switch bring
-* every other corner to its own
-.ic v(vg1p)=0.5643 v(vg1n)=0.5643 v(vg2p)=0.5540 v(vg2n)=0.5540
-.ic v(v1p)=0.6001 v(v1n)=0.6001 v(outp)=0.6000 v(outn)=0.6000
+* The cmfb nodes hold only charge, so they start at their code-0 value, read once from a run of
+* this testbench at tt_1p20V_27C. Hold ties the virtual grounds to vcmi at the operating point.
+* Setting the outputs too made the operating point fail at ss_1p08V_m20C, so they start where
+* the cmfb value puts them, and hold and the code-0 cycles before the switch settle them.
 .ic v(cmfb1)=0.21865 v(cmfb2)=0.21865
 
 .save v(p1) v(p2) v(fclk) v(vcmi) v(vg1p) v(vg1n) v(v1p) v(v1n) v(vg2p) v(vg2n) v(outp) v(outn) v(cmfb1) v(cmfb2)

@@ -25,10 +25,10 @@ slow codes.
 Block record
 ------------
 
-The section starts from ``.ic`` values of its code-0 state with zero input (virtual grounds,
-integrator outputs and cmfb nodes), read once from a run of the block testbench at
-tt_1p20V_27C. Hold is asserted for the first 2 us, so every corner brings its virtual grounds to
-its own vcmi, and the section then runs at code 0 until 4.05 us. rst_n of the sequencer falls
+The cmfb nodes hold only charge, so the section starts with them at their code-0 value, read
+once from a run of the block testbench at tt_1p20V_27C (0.21865 V). Hold is asserted for the
+first 2 us, which ties the virtual grounds to vcmi and shorts each integrator's outputs, and the
+section then runs at code 0 with zero input until 4.05 us. rst_n of the sequencer falls
 there, in a phase 1 while clk is high, which stops fclk high at once, and the sequencer takes
 code 7 while stopped. The slow phase 1 lasts 33.5 us and the slow phase 2 32 us.
 
@@ -79,6 +79,13 @@ The transistor divider stopped ngspice
    maxord = 1, method = trap, KLU, itl4 = 100, rshunt = 1e14 and cshunt. The divider alone ran
    140 us. The block testbench now takes fclk from the sequencer, co-simulated as in every
    whole-circuit run, with its kit buffers at the inputs and outputs.
+
+Operating point of the block at ss_1p08V_m20C
+   With ``.ic`` on the virtual grounds, the integrator outputs and the cmfb nodes (their
+   tt_1p20V_27C values), gmin and source stepping failed at ss_1p08V_m20C, where vcmi is
+   0.31 V against 0.57 V at typical. Only the cmfb nodes are now set. The outputs then start
+   near 1.06 V at that corner, and hold and the code-0 cycles bring them back before the slow
+   cycle.
 
 Phase length of the model at a divided clock
    The model's settling span was a fixed 240 ns. It is now 240 ns plus the clk periods by which
