@@ -80,6 +80,12 @@ if {[catch {
             + [meas::sample $time [dict get $table $b] $first]) / 2.0 - 0.6}]
     }
 
+    foreach name {cm1 cm2} {
+        if {abs($common($name)) > 0.01} {
+            error "$name is [format %.1f [expr {$common($name) * 1e3}]] mV from vcm where the droop windows start, so the code-0 state has not settled"
+        }
+    }
+
     # clk edges every 250 ns from 250.5 ns, the middle of each edge of the bench's source
     set slopes {}
     foreach phase $phases {

@@ -4,7 +4,7 @@ olobiquad codes_block: one section at code 0, then one slow cycle at code 7
 .include @ROOT@/ip/olobiquad.spice
 .include @ROOT@/benches/sar_load.spice
 
-.param t_rst=100n t_hold=2u t_switch=4.05u t_restart=4.3u t_end=70u
+.param t_rst=600n t_hold=3u t_switch=8.05u t_restart=8.3u t_end=74u
 
 * supplies, bench parts on their own supply
 vdda vdd 0 {vdd}

@@ -26,11 +26,14 @@ Block record
 ------------
 
 The cmfb nodes hold only charge, so the section starts with them at their code-0 value, read
-once from a run of the block testbench at tt_1p20V_27C (0.21865 V). Hold is asserted for the
-first 2 us, which ties the virtual grounds to vcmi and shorts each integrator's outputs, and the
-section then runs at code 0 with zero input until 4.05 us. rst_n of the sequencer falls
-there, in a phase 1 while clk is high, which stops fclk high at once, and the sequencer takes
-code 7 while stopped. The slow phase 1 lasts 33.5 us and the slow phase 2 32 us.
+once from a run of the block testbench at tt_1p20V_27C (0.21865 V). The sequencer leaves reset
+at 0.6 us, as in the whole-circuit harness. Hold is asserted for the first 3 us, which ties the
+virtual grounds to vcmi and shorts each integrator's outputs, and the section then runs at code
+0 with zero input until 8.05 us. rst_n of the sequencer falls there, in a phase 1 while clk is
+high, which stops fclk high at once, and the sequencer takes code 7 while stopped. The slow phase
+1 lasts 33.5 us and the slow phase 2 32 us. The testbench fails if either integrator's output
+common mode is more than 10 mV from vcm where the droop windows start, because the droop would
+then include the common-mode loop's recovery.
 
 The droop of an integrating capacitor is the change of its voltage (output less virtual ground)
 over a half period of fclk. It is taken from a least-squares slope in the settled part of each
@@ -86,6 +89,13 @@ Operating point of the block at ss_1p08V_m20C
    0.31 V against 0.57 V at typical. Only the cmfb nodes are now set. The outputs then start
    near 1.06 V at that corner, and hold and the code-0 cycles bring them back before the slow
    cycle.
+
+The sequencer missed a reset released before the first clk edge
+   With rst_n released at 0.1 us, before the first clk edge, the co-simulated sequencer never
+   took its reset and held fclk low, so the section sat in phase 2 until the code switch and
+   the outputs kept the common mode of the operating point (0.33 V at ss_1p08V_85C, where the
+   code-7 droop windows read 268 mV of common-mode error). rst_n is now released at 0.6 us, as
+   in the whole-circuit harness, and the testbench checks the common mode.
 
 Phase length of the model at a divided clock
    The model's settling span was a fixed 240 ns. It is now 240 ns plus the clk periods by which
