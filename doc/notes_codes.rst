@@ -43,7 +43,11 @@ worst side of each integrator is taken as unmatched, and the loop's DC solution 
 differential output: CI1 / Cfb = 13.7 for integrator 1 and Cd CI2 / (Ca Cfb) = 23.6 for
 integrator 2. A netlist symmetric between its sides leaks equally on both, so this bound is what
 the row holds, not a differential figure that would read zero. The cmfb droop is the change of
-the output common mode less cmfb, which is the charge on the sense capacitors.
+the output common mode less cmfb, which is the charge on the sense capacitors. When the output
+common mode moves, the virtual ground follows it through the integrating capacitor and its own
+parasitic capacitance takes some charge, which this measure counts as lost. At ff_1p32V_m20C,
+where cmfb droops 10.8 mV in phase 2, integrator 2's droop changes sign between the phases,
+so part of its figure there is that redistribution rather than leakage.
 
 The model takes the worst side's current into each virtual ground as a differential current and
 adds its charge over every half period. Its own offset shift from code 0 to code 7
@@ -55,7 +59,87 @@ the change, bit for bit.
 Results
 -------
 
-@RESULTS@
+The figures below are from ``signoff sim signoff/olobiquad.toml codes --corner CORNER`` of
+2026-12-24 on the extracted OTA and the schematic bias block, clock generator and switches
+(run folders ``/tmp/codes/codes4_CORNER``), and from ``code3_response`` at the corners named. The
+droops are those of the p side over a 32 us half period at code 7. The n side agrees within
+1 uV on the integrators and 9 uV on cmfb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1p20V_27C
+     - ss_1p08V_m20C
+     - ss_1p08V_85C
+     - ff_1p32V_m20C
+   * - integrator 1 droop in p1 / p2 (uV)
+     - -125.0 / -236.0
+     - -48.8 / -47.4
+     - -379.7 / -1327.1
+     - -123.5 / -1033.7
+   * - integrator 2 droop in p1 / p2 (uV)
+     - -92.2 / -174.5
+     - -57.6 / -72.0
+     - -180.2 / -567.6
+     - 113.9 / -443.7
+   * - cmfb1 droop in p1 / p2 (uV)
+     - 549 / -1264
+     - 245 / 103
+     - -2297 / -5050
+     - 1254 / -10828
+   * - leakage into a virtual ground, integrator 1 / 2 (pA)
+     - 11.1 / 10.6
+     - 3.2 / 5.6
+     - 57.6 / 32.7
+     - 32.1 / 11.9
+   * - offset bound at code 0 / code 7 (mV)
+     - 0.088 / 11.23
+     - 0.034 / 4.37
+     - 0.320 / 40.99
+     - 0.185 / 23.66
+   * - code7_offset_shift (mV, limit 1)
+     - 11.14
+     - 4.33
+     - 40.67
+     - 23.48
+   * - model offset shift, code 7 less code 0 (mV)
+     - -11.38
+     - -4.40
+     - -41.79
+     - -24.24
+   * - model_codes, worst of eight codes (dB)
+     - -3.0474
+     - -3.0450
+     - -3.0567
+     - -3.0408
+   * - ngspice time of the block record / of the testbench (s)
+     - 197.3 / 217.6
+     - 217.5 / 255.9
+     - 200.7 / 233.9
+     - 232.9 / 260.1
+
+The model's gain at f_c is the same for every code to four decimals, because the leakage only
+adds a constant input that the fit's offset term takes. The output common mode of each
+integrator lay within 3.7 mV of vcm where the droop windows start at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code3_response
+     - gain at f_c (dB)
+     - DC gain (dB)
+     - hold released (us)
+     - ngspice time (s)
+   * - ss_1p08V_85C
+     - -3.0568
+     - -0.0143
+     - 189.75
+     - 491.1
+@CODE3_SSM20@
+The first code-3 run, with a 5 ns step cap and 70 samples after hold, had spent 480 s on the
+188 us before hold falls alone and was stopped. The 50 ns step cap lets ngspice take long steps
+in the three quiet clk periods of every fclk half period.
 
 Design failures
 ---------------
@@ -63,13 +147,14 @@ Design failures
 Gate current of the input quad sets the code-7 offset
    At tt_1p20V_27C every virtual ground takes about 11 pA, the same on both sides, and the
    integrating capacitors droop 92 to 237 uV in a 32 us phase against the 6 to 13 uV that the
-   budget allows. The droop has the same sign in both phases while the output common mode moves
-   in opposite directions, so it is charge that enters the virtual ground, not a common-mode
-   redistribution. It is gate tunnelling of the two 16 um2 PMOS gates (32 um / 0.5 um, eight
+   budget allows. At that corner the droop has the same sign in both phases while the output
+   common mode moves in opposite directions, so most of it is charge that enters the virtual
+   ground, not a common-mode redistribution. It is gate tunnelling of the two 16 um2 PMOS gates (32 um / 0.5 um, eight
    fingers) on each virtual ground: a hand operating point of one of them at tt_1p20V_27C, with
    its gate at 0.564 V, source and well at an estimated 0.95 V and drain at 0.3 V, gives 6.5 pA
    out of the gate. Treated as unmatched, it
-   bounds the code-7 shift at 11.2 mV against 1 mV. Not mended. A real mismatch of the gate
+   bounds the code-7 shift at 11.1 mV against 1 mV at typical, 40.7 mV at ss_1p08V_85C and
+   4.3 mV at ss_1p08V_m20C. Not mended, so code7_offset_shift is missed at every corner. A real mismatch of the gate
    current between the sides is a fraction of it, but the row holds the unmatched bound. A fix
    must cut the gate area on the virtual grounds or its current (smaller or thick-oxide input
    devices, at the cost of offset, noise or headroom) or keep the slowest codes out of the range.
