@@ -60,8 +60,8 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/olobiquad.toml codes --corner CORNER`` of
-2026-12-24 on the extracted OTA and the schematic bias block, clock generator and switches
-(run folders ``/tmp/codes/codes4_CORNER``), and from ``code3_response`` at the corners named. The
+2026-12-24 on the extracted OTA and the schematic bias block, clock generator and switches,
+and from ``signoff sim signoff/olobiquad.toml code3_response`` at the corners named. The
 droops are those of the p side over a 32 us half period at code 7. The n side agrees within
 1 uV on the integrators and 9 uV on cmfb.
 
@@ -136,9 +136,17 @@ integrator lay within 3.7 mV of vcm where the droop windows start at every corne
      - -0.0143
      - 189.75
      - 491.1
-@CODE3_SSM20@
-The first code-3 run, with a 5 ns step cap and 70 samples after hold, had spent 480 s on the
-188 us before hold falls alone and was stopped. The 50 ns step cap lets ngspice take long steps
+   * - ss_1p08V_m20C
+     - -3.0305
+     - -0.0076
+     - 189.75
+     - 504.3
+
+The rows are held at ss_1p08V_85C alone, since a second corner would add about 500 s to a
+sign-off run already near its budget. The ss_1p08V_m20C run was made once, outside the rows.
+
+The first code-3 run, with a 5 ns step cap and 70 samples after hold, took 8 minutes of wall
+time on the 188 us before hold falls alone on the shared machine and was stopped. The 50 ns step cap lets ngspice take long steps
 in the three quiet clk periods of every fclk half period.
 
 Design failures
