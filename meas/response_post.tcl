@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] meas.tcl]
 
-# optional: -code K (fclk = clk / 2^K) and -quiet SECONDS, the span that the deck runs at 1 pC
-set options [dict create -code 0 -quiet 24.5e-6]
+# optional: -code K (fclk = clk / 2^K) and -quiet SECONDS, a first span that the deck runs at 1 pC
+# before a finer tolerance, in which hold must not fall (none by default)
+set options [dict create -code 0 -quiet 0]
 if {[llength $argv] % 2 != 0} {
     return -code error "options come in pairs: $argv"
 }

@@ -17,12 +17,12 @@ proc near {value expected tol} {
 }
 
 # runs a post script on a folder and returns each figure with all its printed values
-proc post_all {script folder {vdd 1.2}} {
+proc post_all {script folder {vdd 1.2} args} {
     set figures {}
     set saved [array get ::env]
     set ::env(SIGNOFF_DIR) $folder
     set ::env(SIGNOFF_VDD) $vdd
-    set status [catch {exec [info nameofexecutable] [file join $::root meas $script] 2>@1} output]
+    set status [catch {exec [info nameofexecutable] [file join $::root meas $script] {*}$args 2>@1} output]
     array unset ::env SIGNOFF_*
     array set ::env $saved
     if {$status} {
@@ -38,9 +38,9 @@ proc post_all {script folder {vdd 1.2}} {
 }
 
 # the same, with the last value of each figure
-proc post {script folder {vdd 1.2}} {
+proc post {script folder {vdd 1.2} args} {
     set figures {}
-    dict for {name values} [post_all $script $folder $vdd] {
+    dict for {name values} [post_all $script $folder $vdd {*}$args] {
         dict set figures $name [lindex $values end]
     }
     return $figures
@@ -76,10 +76,10 @@ test response-inverted {an inverted output is refused} -body {
     post response_post.tcl $folder
 } -returnCodes error -match glob -result {*inverted*}
 
-test response-release-coarse {a release inside the deck's first 24.5 us at 1 pC is refused} -body {
+test response-release-coarse {a release inside a span that the deck runs at 1 pC is refused} -body {
     set folder [fresh early]
     runs::response [file join $folder response.txt] $model 40 70 160 -0.2 0.2 0.0
-    post response_post.tcl $folder
+    post response_post.tcl $folder 1.2 -quiet 24.5e-6
 } -returnCodes error -match glob -result {*hold falls*inside the run at 1 pC*}
 
 test response-missing {a run folder without its table fails} -body {
