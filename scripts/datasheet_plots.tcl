@@ -90,6 +90,47 @@ plot "@DATA@" using 1:2 with lines lw 2 title "fitted to the transistor step res
      "@DATA@" using 1:3 with lines dt 2 title "drawn capacitor ratios"
 }]
 
+# the model's response at every corner code, fitted to its step records of the codes testbench
+set rows {}
+for {set k 0} {$k <= 80} {incr k} {
+    lappend rows [expr {10.0 * 10 ** ($k / 20.0)}]
+}
+for {set code 0} {$code < 8} {incr code} {
+    set table [meas::read_table [file join $spec codes $corner model_code$code.txt] {vin vout hold fell}]
+    set u {}
+    set y {}
+    foreach vin [dict get $table vin] vout [dict get $table vout] hold [dict get $table hold] fell [dict get $table fell] {
+        if {$hold == 0 && $fell == 1} {
+            lappend u $vin
+            lappend y $vout
+        }
+    }
+    set fit [meas::biquad_fit $u $y 3 [expr {[llength $y] - 1}]]
+    set rate [expr {2e6 / (1 << $code)}]
+    set index 0
+    foreach row $rows {
+        set f [lindex $row 0]
+        set gain NaN
+        if {$f < 0.4 * $rate} {
+            set gain [meas::biquad_gain_db $fit $f $rate]
+        }
+        lset rows $index [linsert $row end $gain]
+        incr index
+    }
+}
+write_file [file join $work codes.txt] [join $rows \n]\n
+set curves {}
+for {set code 0} {$code < 8} {incr code} {
+    lappend curves "\"[file join $work codes.txt]\" using 1:[expr {$code + 2}] with lines title \"code $code\""
+}
+plot codes "set title \"Model's magnitude relative to DC at each corner code (typical)\"
+set logscale x
+set xlabel \"frequency (Hz)\"
+set ylabel \"gain (dB)\"
+set yrange \[-40:5\]
+set key bottom left
+plot [join $curves {, }]"
+
 # output after the sar connects
 set table [meas::read_table [file join $spec settling $corner settling.txt]]
 set time [meas::column $table time]
