@@ -20,8 +20,8 @@ released and raises ready 176 cycles later.
                    +---------+  vbn vbnc vbpc vbp vbcm vcmi
                    |  bias   |-------------------------------------+
                    +---------+                                     |
-    clk --+--> clock generator --> p1 p1d p2 p2d, complements, rst, sar
-          +--> sequencer -------> hold                    ready --> ready
+    clk, fsel, pd --> sequencer --> fclk --> clock generator --> p1 p1d p2 p2d, complements, rst, sar
+                                +--> hold                                  ready --> ready
                                                                    |
     inp/inn --Cin--> [ integrator 1: OTA, CI1, Cd ] --v1--Ca--> [ integrator 2: OTA, CI2 ] --> outp/outn --> SAR
                            ^                                                              |
@@ -51,6 +51,13 @@ Pins
    * - rst_n
      - input
      - active low, asserted from power-up until the supplies and clock are up, asynchronous assert, synchronised release
+   * - fsel0, fsel1, fsel2
+     - input, vdd_dig
+     - corner code, f_c = 20 kHz / 2^fsel at a 2 MHz clock. Read while rst_n is low or pd is
+       high, and stable from two clock periods before either is released
+   * - pd
+     - input, vdd_dig
+     - power-down, active high, held for at least two clock periods
    * - ibias
      - input
      - 10 uA into the block from a source of at least 1 Mohm and 1 pF
@@ -68,7 +75,7 @@ Pins
      - vcm +- 0.2 V, valid at the end of phase 1
    * - sar
      - output
-     - SAR sampling-switch drive, high inside phase 1
+     - SAR sampling-switch drive, high inside phase 1, low in power-down
    * - ready
      - output
      - high when the output is valid after reset
