@@ -12,7 +12,8 @@ if {$argc != 1} {
 }
 set model [file normalize [lindex $argv 0]]
 set rtl [file join $root rtl olobiquad_seq.sv]
-foreach path [list $model $rtl] {
+set clock_gate [file join $root benches sg13g2_lgcp_1.sv]
+foreach path [list $model $rtl $clock_gate] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -51,8 +52,8 @@ proc simulate {bench sources figure} {
     return $count
 }
 
-set failures [simulate logic_tb [list $model $rtl] failures]
-set unknown_outputs [simulate reset_tb [list $rtl] unknown_outputs]
+set failures [simulate logic_tb [list $model $rtl $clock_gate] failures]
+set unknown_outputs [simulate reset_tb [list $rtl $clock_gate] unknown_outputs]
 
 # shortest fclk phases, from enough phases at each kind of code
 set text [meas::read_text "logic_tb log" [file join $dir logic_tb.log]]

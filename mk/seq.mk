@@ -9,9 +9,10 @@ seq: $(SEQ_NETLIST) $(SEQ_COSIM)
 $(SEQ_NETLIST): rtl/olobiquad_seq.sv scripts/seq_netlist.tcl
 	tclsh scripts/seq_netlist.tcl rtl/olobiquad_seq.sv $@
 
-$(SEQ_VVP): rtl/olobiquad_seq.sv
+# the kit's clock gate is taken from its behavioural stand-in under benches
+$(SEQ_VVP): rtl/olobiquad_seq.sv benches/sg13g2_lgcp_1.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/olobiquad_seq.sv
+	iverilog -g2012 -o $@ rtl/olobiquad_seq.sv benches/sg13g2_lgcp_1.sv
 
 $(SEQ_COSIM): $(SEQ_VVP) scripts/seq_cosim.tcl
 	tclsh scripts/seq_cosim.tcl $(SEQ_VVP) $@

@@ -27,22 +27,40 @@ module olobiquad_seq (
     logic       tick;
     logic       stop;
     logic [7:0] count;
+    logic       enable;
+    logic       gated_clk;
 
-    // reset and power-down synchronisers
+    // power-down synchroniser, on clk itself
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            sync    <= 2'b00;
+        if (!rst_n)
             pd_sync <= 2'b00;
-        end else begin
-            sync    <= {sync[0], 1'b1};
+        else
             pd_sync <= {pd_sync[0], pd};
-        end
+
+    // Every other register stops while fclk is stopped for pd, since their clock load alone
+    // exceeded the power-down budget. The gate opens as soon as pd_sync[0] falls, one edge before
+    // idle ends, so the code is still loaded on the last idle edge. It stays open for the edge
+    // after the stop, which clears the request.
+    assign enable = !(stopped && pd_sync[1] && pd_sync[0] && !request);
+
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK(gated_clk),
+        .CLK (clk),
+        .GATE(enable)
+    );
+
+    // reset synchroniser
+    always_ff @(posedge gated_clk or negedge rst_n)
+        if (!rst_n)
+            sync <= 2'b00;
+        else
+            sync <= {sync[0], 1'b1};
 
     // A power-down request seen while running is kept until fclk has stopped, so a pd pulse
     // shorter than an fclk period still runs hold and ready again, since the bias block has
     // acted on it directly. It also keeps the sequencer idle for one edge after the stop, the
     // edge that loads the code.
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gated_clk or negedge rst_n)
         if (!rst_n)
             request <= 1'b0;
         else
@@ -51,7 +69,7 @@ module olobiquad_seq (
     assign idle = !sync[1] || pd_sync[1] || request;
 
     // code, taken only while stopped and idle, so it never changes on the edge that restarts fclk
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gated_clk or negedge rst_n)
         if (!rst_n)
             code <= 3'd0;
         else if (stopped && idle)
@@ -76,7 +94,7 @@ module olobiquad_seq (
     // divider, stopped high. rst_n stops it at once, which can cut the running phase short.
     // That is kept because hold rises at the same moment and the filter's state is discarded,
     // and fclk only ever rises early, which opens the clock generator's reset latch.
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gated_clk or negedge rst_n)
         if (!rst_n) begin
             stopped    <= 1'b1;
             divided    <= 1'b1;
@@ -95,7 +113,7 @@ module olobiquad_seq (
     assign fclk = stopped || (code == 3'd0 ? clk : divided);
 
     // hold and ready in fclk cycles, counted from the edge that restarts fclk
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gated_clk or negedge rst_n)
         if (!rst_n) begin
             count <= 8'd0;
             hold  <= 1'b1;

@@ -16,6 +16,7 @@ set folder [file normalize [lindex $argv 0]]
 set deck [file join $root benches seq_check.spice]
 set testbench [file join $root benches seq_check_tb.sv]
 set rtl [file join $root rtl olobiquad_seq.sv]
+set clock_gate [file join $root benches sg13g2_lgcp_1.sv]
 set netlist [file join $root build seq olobiquad_seq.spice]
 
 # The deck's sources cross half the supply at these times, so the Icarus
@@ -30,7 +31,7 @@ if {![info exists env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
 }
 set spiceinit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-foreach path [list $deck $testbench $rtl $netlist $spiceinit] {
+foreach path [list $deck $testbench $rtl $clock_gate $netlist $spiceinit] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -43,7 +44,7 @@ foreach name {rtl_changes.txt seq_check.txt seq_check.log cell_changes.txt} {
 
 # expected changes from the rtl
 if {[catch {
-    exec iverilog -g2012 -Polobiquad_seq_tb.start=$start_ns -o olobiquad_seq_tb.vvp $testbench $rtl 2>@1
+    exec iverilog -g2012 -Polobiquad_seq_tb.start=$start_ns -o olobiquad_seq_tb.vvp $testbench $rtl $clock_gate 2>@1
     exec vvp -n olobiquad_seq_tb.vvp 2>@1
 } message]} {
     fail "icarus failed: $message"

@@ -151,7 +151,7 @@ test settings-2.6 {setting that is not a number} -body {
 
 # the model in Icarus, run through its bench's testbench
 set scratch [exec mktemp -d]
-set sources [lmap name {model/olobiquad_model.sv rtl/olobiquad_seq.sv benches/model_tb.sv} {file join $root $name}]
+set sources [lmap name {model/olobiquad_model.sv rtl/olobiquad_seq.sv benches/sg13g2_lgcp_1.sv benches/model_tb.sv} {file join $root $name}]
 set built [expr {![catch {exec iverilog -g2012 -o [file join $scratch model.vvp] {*}$sources 2>@1} message]}]
 testConstraint icarus $built
 
