@@ -28,6 +28,12 @@ export HOLD_SLACK_MARGIN = 0.15
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# The tree builder's latency balancing put seven delay buffers ahead of the gate that makes
+# fclk from clk, to match the leaves behind the clock gate. clk then reached that gate after the
+# stop register's output, so fclk could dip at each restart at code 0. CTS_ARGS replaces the
+# flow's own arguments, so they are all listed here.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) -no_insertion_delay
+
 # repair after the tree is made in the hook, with the SDC read again and the clock propagated.
 # The flow has unset SDC_FILE by then, so the hook reads the path from SEQ_SDC.
 export SKIP_CTS_REPAIR_TIMING = 1
