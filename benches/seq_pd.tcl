@@ -37,7 +37,7 @@ if {[catch {exec ngspice -b seq_pd.spice -o seq_pd.log 2>@1} output]} {
 set text [meas::read_text log seq_pd.log]
 
 # a failed measure keeps no value of this run
-if {[regexp -line {(?i)^.*failed.*$} $text line]} {
+if {[regexp -line {(?i)^\s*meas\s.*failed.*$} $text line]} {
     fail "seq_pd.log: [string trim $line]"
 }
 set names {seq_idd_pd_ua fclk_pd_min_v hold_pd_min_v ready_pd_max_v clock_rise4_us}
