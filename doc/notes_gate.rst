@@ -51,6 +51,11 @@ seq-check``. It is not part of the product. Synthesis and the flow take the kit'
 Liberty.
 
 ``tclsh benches/logic.tcl model/olobiquad_model.sv`` gives the same figures as before the gate: failures 0, unknown_outputs 0, fclk_min_clk 1.0000 and fclk0_min_clk 0.5000.
+The co-simulated view runs the same RTL with the stand-in. With it, ``pd_current`` at
+tt_1p20V_27C reads 0.1008 uA as before, and ``wake`` at tt_1p20V_27C gives wake_cm 4.59 us and
+wake_vg 0.011 mV and 0.036 mV, as in the power-down notes (runs ``/tmp/gate/pd_cosim_tt`` and
+``/tmp/gate/wake_tt``).
+
 Both planted logic faults were regenerated against the new RTL with their first lines unchanged.
 Applied to a copy and run through ``benches/logic.tcl``, ``seq_code_loads_running`` gives 5654
 failures and ``seq_hold_one_short`` gives 1164, the counts they gave before.
@@ -83,11 +88,18 @@ figure in ``pd_current`` (0.21 uA).
    * - ff_1p32V_m20C
      - 1.559
      - 0.211
+   * - ss_1p08V_m20C
+     - not run
+     - 0.074
+   * - ss_1p08V_85C
+     - not run
+     - 0.089
 
-All four figures are from ``signoff sim -j 1 signoff/olobiquad.toml seq_pd`` of 2026-12-24, the
+The figures are from ``signoff sim -j 1 signoff/olobiquad.toml seq_pd`` of 2026-12-24, the
 first column on the RTL before the gate (runs ``/tmp/gate/seq_pd_before_*``), the second on this
-RTL (runs ``/tmp/gate/seq_pd_gated_*``). The runs with the gate took 109 s and 112 s of ngspice
-time, so the row costs about 440 s at four corners. The ss corners were not run.
+RTL (runs ``/tmp/gate/seq_pd_gated_*``). The runs with the gate took 109 s to 130 s of ngspice
+time, so the row costs about 480 s at four corners. At ss_1p08V_m20C the operating point needed
+source stepping.
 
 Routed sequencer
 ~~~~~~~~~~~~~~~~
@@ -138,4 +150,3 @@ Open points
   the sum of two rows, not one simulation.
 * ``make seq-check`` was not run on the gated sequencer, so its edge-by-edge comparison of the
   cell netlist with the RTL does not cover the gate yet.
-* ``seq_pd`` was run at tt_1p20V_27C and ff_1p32V_m20C only.
