@@ -149,7 +149,7 @@ if {[catch {
 } message]} {
     fail $message
 }
-set sources [lmap name {model/olobiquad_model.sv rtl/olobiquad_seq.sv benches/model_tb.sv} {file join $root $name}]
+set sources [lmap name {model/olobiquad_model.sv rtl/olobiquad_seq.sv benches/sg13g2_lgcp_1.sv benches/model_tb.sv} {file join $root $name}]
 if {[catch {exec iverilog -g2012 -o model.vvp {*}$sources >& icarus.log} message]} {
     fail "iverilog failed: [meas::read_text log icarus.log]"
 }
