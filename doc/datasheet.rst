@@ -10,8 +10,10 @@ The loop is two parasitic-insensitive integrators with cap_cmim arrays and trans
 switches. Both integrate in phase 2 from charges sampled in phase 1, and the SAR samples the
 output in phase 1. Each integrator's OTA has a PMOS flipped-voltage-follower class-AB input pair
 whose current is copied into cascoded output branches, with switched-capacitor common-mode
-feedback. A reset sequencer holds both integrators cleared for 48 clock cycles after rst_n is
-released and raises ready 176 cycles later.
+feedback. A reset sequencer holds both integrators cleared for 48 cycles of the filter's clock
+after rst_n is released and raises ready 176 cycles later. A 3-bit code divides the clock by
+2^fsel, which moves the corner down to 156.25 Hz, and a power-down input puts the filter to
+sleep (see Modes).
 
 .. code-block:: text
 
