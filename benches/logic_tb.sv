@@ -96,7 +96,7 @@ module logic_tb;
         pd_late = 1'b0;
         requested = 0;
         running = 0;
-        expected_fclk = 1'b1;
+        expected_fclk = clk;
         expected_hold = 1'b1;
         expected_ready = 1'b0;
     end
@@ -136,10 +136,17 @@ module logic_tb;
             if (running && cycles >= HoldCycles + ReadyCycles && !expected_ready)
                 expected_rises++;
             expected_ready = running && cycles >= HoldCycles + ReadyCycles;
+        end else begin
+            expected_fclk = 1'b1;
         end
 
+    // fclk passes clk while rst_n is low and until the reset synchroniser releases
+    function automatic bit passing();
+        return !running && (rst_n !== 1'b1 || released < SyncEdges);
+    endfunction
+
     always @(negedge clk)
-        if (running && code == 0)
+        if ((running && code == 0) || passing())
             expected_fclk = 1'b0;
 
     // outputs after every clk edge, and at once when rst_n falls
@@ -175,15 +182,20 @@ module logic_tb;
     int      fclk_phases = 0;
     int      fclk0_phases = 0;
     int      cut_phases = 0;
+    bit      running_at_change = 0;
+    realtime reset_fell = -10.0;
+
+    always @(negedge rst_n)
+        reset_fell = $realtime;
 
     always @(fclk) begin
         real length;
 
         if (fclk_changed >= 0.0 && !$isunknown(fclk)) begin
             length = ($realtime - fclk_changed) / Period;
-            if (rst_n === 1'b0 && fclk === 1'b1) begin
+            if ($realtime - reset_fell < 2.0 || fclk_changed - reset_fell < 2.0 && fclk_changed >= reset_fell) begin
                 cut_phases++;
-            end else if (code == 0 || code_at_change == 0) begin
+            end else if (code == 0 || code_at_change == 0 || !running || !running_at_change) begin
                 fclk0_phases++;
                 if (length < fclk0_min)
                     fclk0_min = length;
@@ -196,6 +208,7 @@ module logic_tb;
         if (!$isunknown(fclk)) begin
             fclk_changed = $realtime;
             code_at_change = code;
+            running_at_change = running;
         end
     end
 

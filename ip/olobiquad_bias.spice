@@ -5,14 +5,14 @@
 xmpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmpdp pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* input diode, cut from ibias in power-down
-* the switch is outside the mirror, so its drop only lifts the ibias pin; 20 um keeps that near
-* 10 mV at ss cold
-xmcut ibias pdb ib vss sg13_lv_nmos w=20u l=0.5u ng=4 as=0 ad=0 ps=0 pd=0
-xmin ib ib vss vss sg13_lv_nmos w=4u l=10u ng=2 as=0 ad=0 ps=0 pd=0
+* input diode
+* not cut from ibias in power-down: with a series switch the loop_cm and codes operating points
+* failed at ss cold, so the diode's gate line is pulled to vss instead and the outside current
+* runs to ground
+xmin ibias ibias vss vss sg13_lv_nmos w=4u l=10u ng=2 as=0 ad=0 ps=0 pd=0
 
 * pmos reference
-xmn1 gq ib vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0 ad=0 ps=0 pd=0
+xmn1 gq ibias vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0 ad=0 ps=0 pd=0
 xmpq1 eq gq vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
 xmpq2 gq vbpc eq vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=0 ad=0 ps=0 pd=0
 
@@ -22,11 +22,11 @@ xmp5c vbn vbpc fbn vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
 xmbn vbn vbn vss vss sg13_lv_nmos w=4u l=10u ng=1 as=0 ad=0 ps=0 pd=0
 
 * fixed output current
-xmn2 vbp ib vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0 ad=0 ps=0 pd=0
+xmn2 vbp ibias vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0 ad=0 ps=0 pd=0
 xmbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=0 ad=0 ps=0 pd=0
 
 * cascode biases
-xmn3 vbpc ib vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0 ad=0 ps=0 pd=0
+xmn3 vbpc ibias vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0 ad=0 ps=0 pd=0
 xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 as=0 ad=0 ps=0 pd=0
 xmp3 fnc gq vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=0 ad=0 ps=0 pd=0
 xmp3c vbnc vbpc fnc vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=0 ad=0 ps=0 pd=0
@@ -68,7 +68,7 @@ xmncm vcmi dr vss vss sg13_lv_nmos w=4u l=1u ng=4 as=0 ad=0 ps=0 pd=0
 
 * power-down pulls
 * minimum-length nmos leak least in this kit, a few pA against 2 to 10 uA on each line
-xmoffib ib pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmoffib ibias pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmoffbn vbn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmoffbnc vbnc pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmoffdr dr pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -91,9 +91,8 @@ module olobiquad_seq (
     assign tick = code == 3'd0 || (!divided && half_count == half);
     assign stop = tick && idle;
 
-    // divider, stopped high. rst_n stops it at once, which can cut the running phase short.
-    // That is kept because hold rises at the same moment and the filter's state is discarded,
-    // and fclk only ever rises early, which opens the clock generator's reset latch.
+    // divider, stopped. rst_n stops it at once, which can cut the running phase short. That is
+    // kept because hold rises at the same moment and the filter's state is discarded.
     always_ff @(posedge gated_clk or negedge rst_n)
         if (!rst_n) begin
             stopped    <= 1'b1;
@@ -110,7 +109,9 @@ module olobiquad_seq (
             half_count <= half_count + 6'd1;
         end
 
-    assign fclk = stopped || (code == 3'd0 ? clk : divided);
+    // fclk passes clk until the reset synchroniser has released, so the switched-capacitor
+    // common-mode feedback keeps refreshing while rst_n is low, and is held high in power-down
+    assign fclk = stopped ? sync[1] || clk : (code == 3'd0 ? clk : divided);
 
     // hold and ready in fclk cycles, counted from the edge that restarts fclk
     always_ff @(posedge gated_clk or negedge rst_n)
