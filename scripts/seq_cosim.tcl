@@ -30,11 +30,13 @@ ain [clk_b rst_n_b fsel0_b fsel1_b fsel2_b pd_b] [clk_d rst_n_d fsel0_d fsel1_d 
 aseq [clk_d rst_n_d fsel0_d fsel1_d fsel2_d pd_d] [fclk_q hold_q ready_q] null seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["@VVP@"]
 
-* rst_n low stops fclk high, sets hold and clears ready asynchronously in the RTL, but
+* rst_n low passes clk to fclk, sets hold and clears ready asynchronously in the RTL, but
 * Icarus sets its inputs before the always blocks wait, so it misses the low rst_n at time
 * zero, and d_cosim holds every output at 0 until the first clock edge. The gates apply that
 * reset from power-up and pass the RTL's outputs unchanged once it has taken its reset.
-afclk [fclk_q ~rst_n_d] fclk_d seq_or
+afclkr [fclk_q rst_n_d] fclk_run seq_and
+afclkc [clk_d ~rst_n_d] fclk_reset seq_and
+afclk [fclk_run fclk_reset] fclk_d seq_or
 ahold [hold_q ~rst_n_d] hold_d seq_or
 .model seq_or d_or rise_delay=1p fall_delay=1p
 aready [ready_q rst_n_d] ready_d seq_and
