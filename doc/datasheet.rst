@@ -118,7 +118,8 @@ Results
 -------
 
 Every figure below is from the clean-clone ``.ci/run`` sign-off run of 2026-12-24 on commit
-158cc60. The OTA is simulated from
+45204bf, which ended SIGNOFF FAIL on three rows at ss_1p08V_m20C and on ``cm_startup_ramp`` (the
+README gives the causes and the commits that mend them). The OTA is simulated from
 its extracted layout in every transistor testbench. The bias block, the clock generator, the
 switched-capacitor network and the transmission gates are schematic with estimated wire loads,
 and the sequencer's RTL is co-simulated. Min and max are over the four corners tt_1p20V_27C,
@@ -136,156 +137,156 @@ whether a figure comes from the model or from transistors with the extracted OTA
      - Limit
      - Source
    * - Gain at 20 kHz relative to DC
-     - -3.077
+     - -3.058
      - -3.046
-     - -3.039
+     - -3.041
      - dB
      - -3.0 +- 0.4
      - extracted
    * - DC gain
-     - -0.0132
-     - -0.0130
-     - 0.0011
+     - -0.0186
+     - -0.0127
+     - -0.0083
      - dB
      - +- 0.1
      - extracted
    * - Gain error at 10 kHz, from power-up
      - 
-     - -0.027
+     - -0.028
      - 
      - dB
      - +- 0.2, typical only
      - extracted
    * - Settling to 0.1% after the SAR connects
-     - 46.9
-     - 69.9
-     - 95.8
+     - 44.6
+     - 70.6
+     - 97.1
      - ns
      - 200 max (150 stretch)
      - extracted
    * - OTA offset sigma, 50 samples
      - 
-     - 1.24
+     - 1.86
      - 
      - mV
      - 2 max (1 stretch), typical only
      - extracted
    * - Output common mode under mismatch, mean and three sigma
+     - -8.5
      - -8.4
-     - 8.4
-     - 8.9
+     - -7.3
      - mV
      - +- 10
      - extracted
    * - Output common mode of the clocked circuit, no mismatch
-     - -1.15
-     - -0.64
-     - 0.10
+     - -1.37
+     - -0.09
+     - 0.26
      - mV
      - +- 10
      - extracted
    * - Differential phase margin, four integrator and phase cases
-     - 58.4
-     - 62.2
-     - 78.6
+     - 58.8
+     - 62.6
+     - 67.0
      - deg
      - 55 min
      - extracted
    * - Common-mode phase margin
      - 87.8
      - 88.2
-     - 90.4
+     - 88.3
      - deg
      - 55 min
      - extracted
    * - Follower loop phase margin
      - 58.1
-     - 58.6
-     - 59.3
+     - 58.5
+     - 59.1
      - deg
      - 45 min
      - extracted
    * - Output common mode within 10 mV after power-up, either rail
-     - 3.08
-     - 4.55
-     - 4.63
+     - 3.09
+     - 5.15
+     - 5.53
      - us
      - 20 max
      - extracted
    * - The same with the supplies ramped over 10 us
-     - 6.84
-     - 8.03
-     - 9.12
+     - 14.09
+     - 
+     - 14.09
      - us
      - 20 max
      - extracted
    * - Virtual grounds from vcmi after hold
-     - 
-     - 1.9
-     - 3.1
+     - 2.5
+     - 3.3
+     - 4.3
      - mV
      - 10 max
      - extracted
    * - Supply current of vdd
      - 
-     - 89.4
+     - 90.0
      - 
      - uA
      - 300 max (150 budget), typical only
      - extracted
    * - Static current of one OTA
      - 
-     - 27.7
+     - 27.4
      - 
      - uA
      - 50 max, typical only
      - extracted
    * - Peak output current a side in the slew test against the OTA's static current
-     - 2.07
-     - 2.56
-     - 2.77
+     - 2.08
+     - 2.63
+     - 2.89
      - 
      - 1.5 min (2 at typical)
      - extracted
    * - Least Vds - Vdsat of the output stacks, at rest and at +-0.4 V
-     - -81.4
-     - 61.6
-     - 85.2
+     - -81.0
+     - 60.9
+     - 70.7
      - mV
      - 50 min, unmet at 1.08 V
      - extracted
    * - OTA DC gain at rest
-     - 57.8
-     - 60.6
-     - 63.4
+     - 58.0
+     - 60.8
+     - 63.7
      - dB
      - 60 min, unmet at ss_1p08V_85C
      - extracted
    * - OTA DC gain at +-0.4 V differential output
-     - 52.3
-     - 60.4
-     - 63.2
+     - 52.5
+     - 60.6
+     - 63.4
      - dB
      - 50 min
      - extracted
    * - THD, 0.8 Vpp differential at 2 kHz
-     - -112.1
-     - -110.2
-     - -79.8
+     - -112.4
+     - -110.3
+     - -80.0
      - dB
      - -60 max
      - model
    * - Model minus transistors, gain at 20 kHz
-     - -0.007
-     - -0.005
-     - 0.007
+     - -0.016
+     - -0.003
+     - 0.003
      - dB
      - +- 0.2
      - model and extracted
    * - Non-overlap of p1 and p2
      - 2.67
      - 4.09
-     - 6.90
+     - 6.89
      - ns
      - 2 to 10
      - schematic
@@ -303,6 +304,166 @@ device's total width. Both miss the 1 mV stretch goal. At 1.08 V and 85 C one ou
 leaves too little headroom for the PMOS source and cascode together, so the stack margin and the
 gain at rest miss their rows there. THD is worst at ss_1p08V_85C, where the OTA's gain falls from
 57.8 dB at rest to 52.3 dB at 0.4 V differential output.
+
+Modes
+-----
+
+The corner is set by dividing the clock. The sequencer divides clk by 2^fsel into fclk, which
+clocks the clock generator in place of clk, so every phase, hold and the ready count stretch by
+2^fsel and the response is the same in fclk cycles. The code is read while rst_n is low or pd is
+high and takes effect at the next reset or wake-up, so a change while the filter runs never cuts
+a phase short. The input is sampled at fclk, so content near multiples of fclk aliases into the
+band, and the channel's anti-alias filter must be set for the lowest fclk that is used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fsel
+     - Corner f_c
+     - fclk
+     - Reset to ready
+     - Model's gain at f_c
+     - Output offset shift from code 0
+   * - 0
+     - 20 kHz
+     - 2 MHz
+     - 0.113 ms (226 clk edges)
+     - -3.0474 dB
+     - 0
+   * - 1
+     - 10 kHz
+     - 1 MHz
+     - 0.2245 ms (449 clk edges)
+     - -3.0474 dB
+     - 0.09 mV
+   * - 2
+     - 5 kHz
+     - 500 kHz
+     - 0.4475 ms (895 clk edges)
+     - -3.0474 dB
+     - 0.26 mV
+   * - 3
+     - 2.5 kHz
+     - 250 kHz
+     - 0.8935 ms (1787 clk edges)
+     - -3.0474 dB
+     - 0.61 mV
+   * - 4
+     - 1.25 kHz
+     - 125 kHz
+     - 1.786 ms (3571 clk edges)
+     - -3.0474 dB
+     - 1.31 mV
+   * - 5
+     - 625 Hz
+     - 62.5 kHz
+     - 3.57 ms (7139 clk edges)
+     - -3.0474 dB
+     - 2.71 mV
+   * - 6
+     - 312.5 Hz
+     - 31.25 kHz
+     - 7.138 ms (14275 clk edges)
+     - -3.0474 dB
+     - 5.50 mV
+   * - 7
+     - 156.25 Hz
+     - 15.625 kHz
+     - 14.27 ms (28547 clk edges)
+     - -3.0474 dB
+     - 11.09 mV
+
+Ready rises on the (3 + 223 x 2^fsel)-th rising clk edge after rst_n rises or pd falls, at a 2 MHz
+clock. The model's gain at f_c is that of the ``codes`` testbench at tt_1p20V_27C, the same at
+every code, because leakage adds an offset and not a gain error. The offset shift is the bound
+that ``codes`` reads at code 7, where the charge that each virtual ground loses in a phase is
+taken as unmatched between the two sides, scaled to the other codes by (2^fsel - 1) / 127,
+since the charge lost a cycle grows with the phase length. Gate tunnelling of the OTA's PMOS
+input devices puts about 11 pA into each virtual ground at typical, so the bound misses its
+1 mV budget from code 4 on, and more at the hot and fast corners (below). The real shift is the
+mismatch of that current between the sides, which was not simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt_1p20V_27C
+     - ss_1p08V_m20C
+     - ss_1p08V_85C
+     - ff_1p32V_m20C
+     - Limit
+   * - Output offset shift, code 7 less code 0, unmatched bound (mV)
+     - 11.09
+     - not run
+     - 42.55
+     - 32.62
+     - 1 max (unmet, pending)
+   * - Leakage into a virtual ground, integrator 1 (pA)
+     - 11.1
+     - not run
+     - 62.3
+     - 40.6
+     -
+   * - Model's gain at f_c, worst of the eight codes (dB)
+     - -3.047
+     - not run
+     - -3.057
+     - -3.041
+     - -3.0 +- 0.4
+   * - Gain at f_c at code 3, whole circuit (dB)
+     -
+     -
+     - -3.055
+     -
+     - -3.0 +- 0.4
+   * - DC gain at code 3, whole circuit (dB)
+     -
+     -
+     - -0.0153
+     -
+     - +- 0.1
+   * - Supply current in power-down, vdd and vdd_dig, analog part (uA)
+     - 0.101
+     - 0.036
+     - 0.206
+     - 0.091
+     - 1 max with the sequencer
+   * - Sequencer alone in power-down, vdd_dig (uA)
+     - 0.120
+     - 0.074
+     - 0.089
+     - 0.211
+     - 0.79 max
+   * - Output common mode within 10 mV after pd falls (us)
+     - 4.59
+     - 3.13
+     - 5.01
+     - 4.59
+     - 20 max
+   * - Virtual grounds from vcmi at the end of hold after wake-up (mV)
+     - 0.04
+     - 0.59
+     - 0.47
+     - 0.44
+     - 10 max
+
+Every figure in this table is from the sign-off run named in the results. The power-down current
+is read from a transient 2 us and 100 us after pd rises, with the clock running, the larger of
+the two. The whole-circuit testbenches see the sequencer as its co-simulated RTL, which draws
+only its buffers' current, so the sequencer's flip-flops are measured on their kit cells alone by
+``seq_pd``. In power-down the sequencer stops fclk high, so phase 1 stays asserted and the
+integrators stay cleared, drops ready, and stops the clock of every register but its pd
+synchroniser with the kit's clock gate. The clock generator holds sar low, and the bias block cuts
+its input diode from ibias, pulls every bias line to its rail and pulls vcmi to vdd, which turns
+every follower and input device off. When pd falls, the bias restarts from ibias, vcmi returns
+from vdd through its replica's sink, and the sequencer runs hold and ready as after reset. The
+wake-up testbench starts with vcmi and the virtual grounds at vdd and the outputs at vss, where a
+long power-down leaves them.
+
+.. image:: figures/codes.png
+
+The real-number model's magnitude response at each code, fitted to its step response in the
+``codes`` testbench at tt_1p20V_27C.
 
 Curves
 ------

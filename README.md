@@ -50,53 +50,70 @@ switches the bias block off.
 ## Results
 
 Every figure below is from the `.ci/run` sign-off run on a clean clone on 2026-12-24 on commit
-158cc60 (SIGNOFF OPEN for `signoff/olobiquad.toml`, with the two rows of the pending list
-unmet, and SIGNOFF PASS for `signoff/olobiquad_ota.toml`). The OTA is simulated from its extracted layout in every testbench. The bias
-block, the clock generator, the switched-capacitor network and the transmission gates are
-schematic with estimated wire loads, and the sequencer's RTL is co-simulated. THD comes from the
-real-number model with the parameters characterised at each corner. The worst value over the
-printed cases is given. `doc/datasheet.rst` has the full table, the curves, a noise estimate and
-the area.
+45204bf. That run ended SIGNOFF FAIL for `signoff/olobiquad.toml`: the operating points of
+`loop_cm` and of the `codes` block failed at ss_1p08V_m20C (no pm_cm, code7_offset_shift or
+model_codes figure there), and 7 of the 8 `startup_ramp` records ended before the common mode
+had settled, because fclk was then held high while rst_n was low. The commits after it mend the
+three (the bias block's input diode without its series switch, and fclk passing clk until the
+reset synchroniser releases), which `signoff sim` runs at single corners show but no clean-clone
+run has yet (`signoff/pending`). `signoff/olobiquad_ota.toml` passed. The OTA is simulated from its
+extracted layout in every testbench. The bias block, the clock generator, the switched-capacitor
+network and the transmission gates are schematic with estimated wire loads, and the sequencer's
+RTL is co-simulated. THD comes from the real-number model with the parameters characterised at
+each corner. The worst value over the printed cases is given, and a blank cell is a corner that
+the row does not run or that gave no figure. `doc/datasheet.rst` has the full table, the curves,
+a noise estimate and the area.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m20C | ss_1p08V_85C | ff_1p32V_m20C |
 |---|---|---|---|---|---|
-| settling, 0.1% after the SAR connects (ns) | 200 max (150 stretch) | 69.9 | 83.0 | 95.8 | 46.9 |
-| gain at 20 kHz relative to DC (dB) | -3.0 +- 0.4 | -3.046 | -3.077 | -3.057 | -3.039 |
-| DC gain (dB) | +- 0.1 | -0.013 | +0.001 | -0.013 | -0.012 |
-| function, 10 kHz gain error (dB) | +- 0.2, typical only | -0.027 | | | |
-| OTA offset sigma, 50 samples (mV) | 2 max (1 stretch), typical only | 1.24 | | | |
-| output common mode under mismatch, mean and three sigma (mV) | +- 10 | 8.4 | 8.5 | 8.9 | -8.2 |
-| output common mode of the clocked circuit, no mismatch (mV) | +- 10 | -0.64 | 0.10 | -0.56 | -1.15 |
-| differential phase margin, four cases (deg) | 55 min | 62.2 | 66.7 | 65.1 | 58.4 |
+| settling, 0.1% after the SAR connects (ns) | 200 max (150 stretch) | 70.6 | 83.8 | 97.1 | 44.6 |
+| gain at 20 kHz relative to DC (dB) | -3.0 +- 0.4 | -3.046 | -3.054 | -3.058 | -3.041 |
+| DC gain (dB) | +- 0.1 | -0.013 | -0.019 | -0.015 | -0.008 |
+| function, 10 kHz gain error (dB) | +- 0.2, typical only | -0.028 |  |  |  |
+| OTA offset sigma, 50 samples (mV) | 2 max (1 stretch), typical only | 1.86 |  |  |  |
+| output common mode under mismatch, mean and three sigma (mV) | +- 10 | -8.4 | -7.3 | -8.5 | -8.4 |
+| output common mode of the clocked circuit, no mismatch (mV) | +- 10 | -0.09 | 0.26 | -0.20 | -1.37 |
+| differential phase margin, four cases (deg) | 55 min | 62.6 | 67.0 | 65.5 | 58.8 |
 | common-mode phase margin, four cases (deg) | 55 min | 88.2 | 87.8 | 88.2 | 88.3 |
-| follower loop phase margin, both sides (deg) | 45 min | 58.6 | 58.7 | 58.1 | 59.2 |
-| output common mode within 10 mV, either rail (us) | 20 max | 4.55 | 3.59 | 4.63 | 4.38 |
-| the same with the supplies ramped over 10 us (us) | 20 max | 8.03 | 9.12 | 8.04 | 7.08 |
-| virtual grounds from vcmi after hold, either rail (mV) | 10 max | 1.9 | 0.9 | 1.2 | 3.1 |
-| supply current of vdd (uA) | 300 max (150 budget), typical only | 89.4 | | | |
-| static current of one OTA (uA) | 50 max, typical only | 27.7 | | | |
-| peak current at the load against static current | 1.5 min (2 at typical) | 2.56 | 2.46 | 2.07 | 2.77 |
-| least Vds - Vdsat of the output stacks (mV) | 50 min | 61.6 | -2.6 | -81.4 | 70.4 |
-| OTA gain at rest (dB) | 60 min | 60.6 | 61.5 | 57.8 | 63.4 |
-| OTA gain at +-0.4 V differential output (dB) | 50 min | 60.4 | 60.2 | 52.3 | 63.2 |
-| THD, 0.8 Vpp differential at 2 kHz, model (dB) | -60 max | -110.2 | -97.7 | -79.8 | -112.1 |
-| model minus transistors at 20 kHz (dB) | +- 0.2 | -0.005 | -0.007 | 0.007 | -0.002 |
-| sar drive margin to p2 (ns) | 1 min | 4.08 | 5.90 | 6.76 | 2.67 |
-| non-overlap of p1 and p2, both edges (ns) | 2 to 10 | 4.09 to 4.15 | 5.95 to 6.04 | 6.80 to 6.90 | 2.67 to 2.71 |
-| p1d, p2d after p1, p2 (ns) | 1 min | 3.01 | 4.38 | 5.09 | 1.93 |
+| follower loop phase margin, both sides (deg) | 45 min | 58.5 | 58.7 | 58.1 | 59.1 |
+| vbcm replica loop phase margin (deg) | 45 min | 55.3 | 57.2 | 57.1 | 53.9 |
+| output common mode within 10 mV, either rail (us) | 20 max | 5.15 | 3.09 | 5.53 | 5.29 |
+| the same with the supplies ramped over 10 us (us) | 20 max |  | 14.09 |  |  |
+| virtual grounds from vcmi after hold, either rail (mV) | 10 max | 3.3 | 2.5 | 3.0 | 4.3 |
+| supply current of vdd (uA) | 300 max (150 budget), typical only | 90.0 |  |  |  |
+| static current of one OTA (uA) | 50 max, typical only | 27.4 |  |  |  |
+| peak current at the load against static current | 1.5 min (2 at typical) | 2.63 | 2.66 | 2.08 | 2.89 |
+| least Vds - Vdsat of the output stacks (mV) | 50 min | 60.9 | -2.2 | -81.0 | 70.7 |
+| OTA gain at rest (dB) | 60 min | 60.8 | 61.7 | 58.0 | 63.7 |
+| OTA gain at +-0.4 V differential output (dB) | 50 min | 60.6 | 60.4 | 52.5 | 63.4 |
+| THD, 0.8 Vpp differential at 2 kHz, model (dB) | -60 max | -110.3 | -97.8 | -80.0 | -112.4 |
+| model minus transistors at 20 kHz (dB) | +- 0.2 | -0.003 | -0.016 | 0.003 | -0.002 |
+| sar drive margin to p2 (ns) | 1 min | 4.16 | 6.06 | 6.91 | 2.70 |
+| non-overlap of p1 and p2, both edges (ns) | 2 to 10 | 4.09 to 4.15 | 5.95 to 6.03 | 6.80 to 6.89 | 2.67 to 2.71 |
+| p1d, p2d after p1, p2 (ns) | 1 min | 3.00 | 4.38 | 5.09 | 1.93 |
+| supply current in power-down, analog part (uA) | 1 max with the sequencer | 0.101 | 0.036 | 0.206 | 0.091 |
+| sequencer alone in power-down (uA) | 0.79 max | 0.120 | 0.074 | 0.089 | 0.211 |
+| output common mode within 10 mV after pd falls (us) | 20 max | 4.59 | 3.13 | 5.01 | 4.59 |
+| virtual grounds from vcmi at the end of hold after wake-up (mV) | 10 max | 0.04 | 0.59 | 0.47 | 0.44 |
+| output offset shift, code 7 less code 0, unmatched bound (mV) | 1 max | 11.1 |  | 42.5 | 32.6 |
+| model gain at f_c, worst of the eight codes (dB) | -3.0 +- 0.4 | -3.047 |  | -3.057 | -3.041 |
+| gain at 2.5 kHz at code 3, whole circuit (dB) | -3.0 +- 0.4 |  |  | -3.055 |  |
+| DC gain at code 3, whole circuit (dB) | +- 0.1 |  |  | -0.015 |  |
 
 The sequencer's testbench around the model found no failure and its reset test no unknown
-output. Routed by OpenROAD, the sequencer has 398.6 ns of setup slack and 0.155 ns of hold slack
-at the slow and fast corners with a 5% derate, and no route violation. The drawn OTA passes DRC
-and LVS, holds its differential phase margin on its own configuration, and covers 19,609 um2.
-The offset sigma is an estimate from 50 samples with about 10% standard error (1.76 mV on the
-schematic at the same seeds), and the 1 mV stretch goal stays listed. Against a class-A folded
-cascode that settles the filter in the same time at ss_1p08V_85C, the OTA draws 37.6% of the
-static current (`make compare`, in `doc/design_notes.rst`). The four planted faults (an output
-short with swapped enables, a quad well tied to vdd, the vbcm replica's CMFB sink drawn narrow,
-which fails THD at -55.9 dB, and a hold count one short) are each caught. The run needed
-12,524 s of ngspice time, over its budget of 7,000 s, and the function testbench took 1,114 s;
-that and the other open items are listed in `signoff/pending`.
+output, with fclk's shortest phase one clk period at codes 1 to 7 and half a clk period at code
+0, where fclk is clk itself. Routed by OpenROAD with its clock gate, the sequencer has 147.5 ns of
+setup slack and 0.139 ns of hold slack at the slow and fast corners with a 5% derate, and no
+route violation. The drawn OTA passes DRC and LVS, holds its differential phase margin on its own
+configuration, and covers 21,615 um2. The offset sigma is an estimate from 50 samples with about
+10% standard error. Against a class-A folded cascode that settles the filter in the same time at
+ss_1p08V_85C, the OTA draws 37.2% of the static current (`make compare`, in
+`doc/design_notes.rst`). The six planted faults (an output short with swapped enables, a quad
+well tied to vdd, the vbcm replica's CMFB sink drawn narrow, a hold count one short, the code
+register loading while the filter runs, and vcmi pulled to vss in power-down) are each caught.
+The output offset shift from code 0 to code 7 misses its 1 mV by far, because of gate current
+into the virtual grounds. The run needed 13,847.7 s of ngspice time and 53 min 45 s, over its
+budget of 9,900 s and 30 minutes; that and the other open items are listed in `signoff/pending`.
 
 ## Use
 
