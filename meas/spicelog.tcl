@@ -5,9 +5,14 @@ proc meas::log_errors {text} {
     set pattern {(?i)error|abort|singular|too small|no convergence|iteration limit|source stepping failed}
     set number 0
 
-    # a failed gmin stepping is only a step on the way when source stepping then completes
-    if {[regexp -nocase {gmin stepping failed} $text] && ![regexp -nocase {source stepping completed} $text]} {
-        return -code error "simulation log: gmin stepping failed and source stepping did not complete"
+    # failed gmin and source stepping are only steps on the way when source stepping or the
+    # transient operating point that ngspice tries last then completes
+    set found [regexp -nocase {source stepping completed|transient op finished successfully} $text]
+    if {[regexp -nocase {gmin stepping failed} $text] && !$found} {
+        return -code error "simulation log: gmin stepping failed and neither source stepping nor the transient operating point completed"
+    }
+    if {[regexp -nocase {transient op finished successfully} $text]} {
+        set pattern {(?i)error|abort|singular|too small|no convergence|iteration limit}
     }
     foreach line [split $text \n] {
         incr number

@@ -208,6 +208,15 @@ test fvf-log-source-stepping {an operating point found by source stepping after 
     dict get [meas::log_cases $text {side1 side2} {pm_deg}] side2 pm_deg
 } -result 48.2
 
+test fvf-log-transient-op {an operating point found by the transient operating point after both steppings failed is read} -body {
+    set text "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n$good"
+    dict get [meas::log_cases $text {side1 side2} {pm_deg}] side2 pm_deg
+} -result 48.2
+
+test fvf-log-transient-op-failed {a failed transient operating point voids the run} -body {
+    meas::log_cases "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\nError: Transient op failed, timestep too small\n$good" {side1 side2} {pm_deg}
+} -returnCodes error -match glob -result {*Transient op failed*}
+
 test fvf-log-gmin-only {gmin stepping failed with no completed source stepping voids the run} -body {
     meas::log_cases "Warning: Dynamic gmin stepping failed\n$good" {side1 side2} {pm_deg}
 } -returnCodes error -match glob -result {*gmin stepping failed*}
