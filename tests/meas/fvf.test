@@ -215,7 +215,7 @@ test fvf-log-transient-op {an operating point found by the transient operating p
 
 test fvf-log-transient-op-failed {a failed transient operating point voids the run} -body {
     meas::log_cases "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\nError: Transient op failed, timestep too small\n$good" {side1 side2} {pm_deg}
-} -returnCodes error -match glob -result {*Transient op failed*}
+} -returnCodes error -match glob -result {*neither source stepping nor the transient operating point completed*}
 
 test fvf-log-gmin-only {gmin stepping failed with no completed source stepping voids the run} -body {
     meas::log_cases "Warning: Dynamic gmin stepping failed\n$good" {side1 side2} {pm_deg}
