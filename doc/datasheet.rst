@@ -530,12 +530,12 @@ This is a signal-to-noise ratio of about 62 dB for a full-scale 0.8 Vpp differen
 Area
 ----
 
-The OTA with its CMFB, load capacitors and follower compensation covers 23,217 um2, the figure
-that LVS reports for ``build/layout/olobiquad_ota.gds`` in the run named above, with 879 fF of
+The OTA with its CMFB, load capacitors and follower compensation covers 21,615 um2, the figure
+that LVS reports for ``build/layout/olobiquad_ota.gds`` in the run named above, with 710 fF of
 extracted wiring capacitance. The rest of the filter is not drawn. Its capacitor arrays hold 107
 units a side of 5.6 um squares, 214 units or about 14,000 um2 with the spacing of the OTA's
 drawing, so the whole filter with two OTAs, the bias block, the clock generator, the switches and
-the sequencer's 100 um routed block is estimated at about 0.08 mm2: 46,400 um2 for the two OTAs,
+the sequencer's 100 um routed block is estimated at about 0.08 mm2: 43,200 um2 for the two OTAs,
 about 14,000 um2 for the arrays, 10,000 um2 for the sequencer and about 10,000 um2 for the
 rest.
 
