@@ -2486,7 +2486,8 @@ Operating point of the bias block's input switch
    helped. The series switch was taken out. In power-down the diode's gate line is pulled to vss,
    so the outside 10 uA runs to ground, outside the vdd and vdd_dig current. The cut that review
    P4 asks for stays in ``signoff/pending``. ``signoff sim`` of ``loop_cm`` at ss_1p08V_m20C then
-   read 87.82 degrees, as on commit 4cc1b41.
+   read 87.82 degrees, as on commit 4cc1b41, and the other three corners found their operating
+   points in 20 to 65 s (88.21 degrees at worst).
 
 Common-mode feedback stopped during reset
    7 of the 8 ``startup_ramp`` records ended with the common mode still settling, because the
@@ -2495,6 +2496,7 @@ Common-mode feedback stopped during reset
    record). fclk now passes clk until the reset synchroniser releases, in the RTL and in the
    co-simulated view, and is held high only in power-down. ``signoff sim`` of ``startup_ramp`` at
    tt_1p20V_27C, rail 0, then read 8.69 us and -0.87 and -0.90 mV (8.10 us on commit 4cc1b41),
+   and 9.19 us at ss_1p08V_m20C, rail 0,
    and ``startup`` at tt_1p20V_27C, rail 1, read 5.04 us, -0.43 and -0.50 mV and ``vg_cm`` up
    to 3.06 mV, against 5.15 us, -0.02 and -0.09 mV and 3.30 mV in the run on 45204bf.
    ``wake`` at ss_1p08V_m20C read 2.24 us and 0.53 mV, ``pd_current`` at tt_1p20V_27C
