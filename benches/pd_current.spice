@@ -13,8 +13,9 @@ vprep prep 0 0.6
 vpren pren 0 0.6
 
 * outside source's compliance
-* with the input diode cut, the ideal 10 uA source would drive the ibias pin to about 10 V
-* through its 1 meg. a real pmos source stops near its own supply, which this diode stands in for
+* the ideal 10 ua source has none, and would drive the ibias pin far past the supply through its
+* 1 meg if the bias block ever let go of it. a real pmos source stops near its own supply, which
+* this diode stands in for
 xmcomply ibias_source vbench vbench vbench sg13_lv_pmos w=1u l=1u ng=1
 
 .save i(vdda) i(vddd) v(sar) v(ready) v(clk) v(xdut.vcmi)

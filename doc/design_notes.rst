@@ -1839,8 +1839,9 @@ switches stay closed and no switch toggles. The bias block and the clock generat
 comes, without synchronisation, and the bias block makes its complement (pdb) with its own
 inverter.
 
-In the bias block an NMOS switch in series with the input diode opens and the diode's gate line
-(ib) is pulled to vss, so the outside current no longer enters. The PMOS mirror gates and PMOS bias
+In the bias block the input diode's gate line (ibias) is pulled to vss, so every NMOS mirror is
+off and the outside current runs to ground (a series switch that also cut the diode from ibias
+was taken out, see the sign-off of the corner code and power-down). The PMOS mirror gates and PMOS bias
 lines are pulled to vdd and the NMOS bias lines to vss. vcmi is pulled to vdd, and every virtual
 ground follows it through the closed reset switches, so every follower and input device of both
 OTAs is off and each OTA stack has at least one device off. vbcm is not held. The clock generator
@@ -1854,13 +1855,8 @@ holds sar low, so the SAR is not left on the output.
      - In power-down
      - Size
      - Reason for the size
-   * - xmcut
-     - ibias to ib
-     - open
-     - NMOS 20 um / 0.5 um, 4 fingers
-     - about 10 mV of drop at 10 uA at ss_1p08V_m20C
    * - xmoffib, xmoffbn, xmoffbnc, xmoffdr
-     - ib, vbn, vbnc, dr
+     - ibias, vbn, vbnc, dr
      - to vss
      - NMOS 0.3 um / 0.13 um
      - minimum length leaks least in this kit
@@ -1885,17 +1881,14 @@ in the installed models, because the threshold voltage falls with length. A 1 um
 0.6 V of drain and 0 V of gate carried 15 pA at 0.13 um against 170 pA at 0.5 um (typical),
 19 pA against 470 pA at ss_1p08V_85C and 10 pA against 74 pA at ff_1p32V_m20C. A 1 um by 0.5 um
 PMOS carried 4 pA, 20 pA and 1.3 pA. The least current on a line with a switch is 1.7 uA (vcmi's
-sink, typical). The series switch is outside the mirror, so its drop only lifts the ibias pin.
-Hand operating points of the bias block read 5.3 mV of drop at typical and 11 mV at
-ss_1p08V_m20C, and every bias voltage within 1 uV of the block without switches at typical. The
-outside source's 1 Mohm turns the drop into 5 to 11 nA (0.1%) less bias current.
+sink, typical).
 
 The vcmi replica (shunt copy, follower copy and sink) has four times the fingers it had before
 power-down existed, at the same current density, so vcmi is unchanged (0.5679839 V against
 0.5679848 V in a hand operating point at typical) and its sink carries 1.7 uA instead of
 0.43 uA. The bias block draws 1.3 uA more. The stronger sink is needed for wake-up, as follows.
 
-When pd falls, the series switch closes and the bias block restarts from ibias, since it has no
+When pd falls, the pulls release and the bias block restarts from ibias, since it has no
 self-biased loop. The sequencer restarts fclk and runs hold (48 cycles) and ready (176 cycles
 after hold) as after reset. The common-mode loops pull both integrators' outputs to vcm within a
 few microseconds. The virtual grounds and vcmi come down from vdd through the replica's sink,
@@ -2066,9 +2059,10 @@ both output common modes stay within 10 mV of vcm (``meas::cm_settle`` on the re
 falling), and each integrator's virtual-ground common mode at the last phase end of hold against
 the vcmi of a second bias block in the deck that never powers down.
 
-Both testbenches add a PMOS diode from the outside bias source's node to vbench. With the input
-diode cut, the harness's ideal 10 uA source would otherwise drive the ibias pin to about 10 V
-through its 1 Mohm. A real PMOS source stops near its own supply.
+Both testbenches add a PMOS diode from the outside bias source's node to vbench. The harness's
+ideal 10 uA source has no compliance, and with the series switch of the first cut it drove the
+ibias pin to about 10 V through its 1 Mohm. A real PMOS source stops near its own supply, which
+the diode stands in for whatever the bias block does in power-down.
 
 Design failures of the power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
