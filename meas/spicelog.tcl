@@ -2,17 +2,18 @@ namespace eval meas {}
 
 # a batch run's log is void when any line reports an error or an aborted analysis
 proc meas::log_errors {text} {
-    set pattern {(?i)error|abort|singular|too small|no convergence|iteration limit|source stepping failed}
+    set pattern {(?i)error|abort|singular|too small|no convergence|iteration limit}
     set number 0
 
     # failed gmin and source stepping are only steps on the way when source stepping or the
     # transient operating point that ngspice tries last then completes
-    set found [regexp -nocase {source stepping completed|transient op finished successfully} $text]
+    set transient [regexp -nocase {transient op finished successfully} $text]
+    set found [expr {$transient || [regexp -nocase {source stepping completed} $text]}]
     if {[regexp -nocase {gmin stepping failed} $text] && !$found} {
         return -code error "simulation log: gmin stepping failed and neither source stepping nor the transient operating point completed"
     }
-    if {[regexp -nocase {transient op finished successfully} $text]} {
-        set pattern {(?i)error|abort|singular|too small|no convergence|iteration limit}
+    if {!$transient} {
+        append pattern {|source stepping failed}
     }
     foreach line [split $text \n] {
         incr number
