@@ -64,6 +64,12 @@ xsar outp outn sar prep pren vbench 0 bench_sar
 * Setting the outputs too made the operating point fail at ss_1p08V_m20C, so they start where
 * the cmfb value puts them, and hold and the code-0 cycles before the switch settle them.
 .ic v(cmfb1)=0.21865 v(cmfb2)=0.21865
+* ngspice's first plain Newton solve ran into NaN at ss_1p08V_m20C, after which gmin stepping,
+* source stepping and the transient operating point all failed; noopiter goes straight to gmin
+* stepping, which finds the operating point at every corner, the same one at typical (offset
+* shift 11.115 mV against 11.105 mV). At 100 fC the record takes 100 s instead of 245 s at
+* typical and reads 11.005 mV (design notes, run time of the corner code and power-down)
+.options noopiter chgtol=1e-13
 
 .save v(p1) v(p2) v(fclk) v(vcmi) v(vg1p) v(vg1n) v(v1p) v(v1n) v(vg2p) v(vg2n) v(outp) v(outn) v(cmfb1) v(cmfb2)
 * the slow phases are quiet between clk edges, where a 50 ns step cap halves the time points

@@ -33,19 +33,21 @@ cwready ready 0 5f
 
 * A step of up to 50 ns let a flop toggle in the step into a clock edge, before its clock
 * moved (seq_check), so the step stays capped at 5 ns.
-.tran 5n 6.5u 0 5n
+.tran 5n 5.5u 0 5n
 .control
 run
 
 * fclk stops by the third clk edge after pd and the gate closes one edge later, so the reading
-* starts 1.5 periods after that
+* starts 1.5 periods after that. Every clk period in power-down is the same, so two serve: at
+* tt_1p20V_27C the two periods from 4.5 us read 0.11989 uA and the four periods of the longer
+* deck before 0.11974 uA (design notes, run time of the corner code and power-down)
 let t_start = 4.5u
-let t_end = 6.5u
+let t_end = 5.5u
 meas tran iddd avg i(vddd) from=$&t_start to=$&t_end
 meas tran fclk_min min v(fclk) from=$&t_start to=$&t_end
 meas tran hold_min min v(hold) from=$&t_start to=$&t_end
 meas tran ready_max max v(ready) from=$&t_start to=$&t_end
-meas tran clock_rise when v(clk)=$&half rise=4 td=$&t_start
+meas tran clock_rise when v(clk)=$&half rise=2 td=$&t_start
 
 let idd_ua = -iddd * 1e6
 let clock_us = (clock_rise - t_start) * 1e6
@@ -53,7 +55,7 @@ echo "seq_idd_pd_ua = $&idd_ua"
 echo "fclk_pd_min_v = $&fclk_min"
 echo "hold_pd_min_v = $&hold_min"
 echo "ready_pd_max_v = $&ready_max"
-echo "clock_rise4_us = $&clock_us"
+echo "clock_rise2_us = $&clock_us"
 rusage time
 .endc
 .end

@@ -40,16 +40,16 @@ set text [meas::read_text log seq_pd.log]
 if {[regexp -line {(?i)^\s*meas\s.*failed.*$} $text line]} {
     fail "seq_pd.log: [string trim $line]"
 }
-set names {seq_idd_pd_ua fclk_pd_min_v hold_pd_min_v ready_pd_max_v clock_rise4_us}
+set names {seq_idd_pd_ua fclk_pd_min_v hold_pd_min_v ready_pd_max_v clock_rise2_us}
 if {[catch {meas::log_values $text $names} values]} {
     fail "$values, see seq_pd.log"
 }
 
 # the reading counts only in power-down, with the clock running
 set vdd $env(SIGNOFF_VDD)
-set clock_us [dict get $values clock_rise4_us]
-if {$clock_us < 1.5 || $clock_us > 2.0} {
-    fail "the fourth clk rise of the reading is at $clock_us us, so the clock did not run"
+set clock_us [dict get $values clock_rise2_us]
+if {$clock_us < 0.5 || $clock_us > 1.0} {
+    fail "the second clk rise of the reading is at $clock_us us, so the clock did not run"
 }
 if {[dict get $values fclk_pd_min_v] < 0.9 * $vdd || [dict get $values hold_pd_min_v] < 0.9 * $vdd
         || [dict get $values ready_pd_max_v] > 0.1 * $vdd} {

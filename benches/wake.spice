@@ -29,7 +29,11 @@ xref ibias_ref vbn_ref vbnc_ref vbpc_ref vbp_ref vbcm_ref vcmi_ref 0 vbench 0 ol
 .save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.p2) v(xdut.hold) v(pd)
 + v(xdut.vg1p) v(xdut.vg1n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi) v(vcmi_ref)
 
-* hold falls about 25.75 us in, 24 us after fclk restarts
+* hold falls about 25.75 us in, 24 us after fclk restarts. At 100 fC the run takes half the
+* time at 1 fC and reads within 0.004 mV (wake_vg) and 0.09 us (wake_cm) of it at typical,
+* while 1 pC reads wake_vg 0.43 mV high, even with 1 fC again from 24 us (design notes, run time
+* of the corner code and power-down)
+.options chgtol=1e-13
 .tran 5n 26u uic
 .control
 run

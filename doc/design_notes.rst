@@ -2501,3 +2501,19 @@ Operating point of the codes block
    transient operating point, after gmin and source stepping failed, and the project's log check
    refused that. The check now accepts an operating point that the transient operating point
    finds, and still refuses a run where it fails as well.
+
+Operating point of the codes block at ss_1p08V_m20C
+   After the log check's change the ``codes`` block still found no operating point at
+   ss_1p08V_m20C: ``signoff sim`` of 2026-12-24 on commit 364d8e5 failed in gmin stepping,
+   source stepping and the transient operating point alike. The last node voltages of the failed
+   run were NaN everywhere. Operating-point runs of its deck, one change at a time: no ``.ic``
+   on the cmfb nodes, ``srcsteps`` and ``gminsteps`` of 100, ``itl1`` of 1000, nodesets on the
+   virtual grounds and outputs, and the bench SAR taken out all failed; the sequencer replaced by
+   a plain wire from clk to fclk converged, and so did ``.nodeset`` in place of ``.ic`` on the
+   cmfb nodes, but its operating point put the outputs at 1.16 V, so the code-0 cycles did not
+   settle them by the droop windows and the offset shift read 12.37 mV at tt_1p20V_27C against
+   11.11 mV. ``.options noopiter``, which skips ngspice's first plain Newton solve and goes
+   straight to gmin stepping, found the operating point at every corner and the same one at
+   tt_1p20V_27C (11.115 mV against 11.105 mV), and the deck now sets it. The series switch of
+   the bias block's input diode (``bias_cut``) was tried again with ``noopiter`` in ``loop_cm``:
+   its operating point still failed at ss_1p08V_m20C, in 567 s, so the switch stays out.
