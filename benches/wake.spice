@@ -30,9 +30,9 @@ xref ibias_ref vbn_ref vbnc_ref vbpc_ref vbp_ref vbcm_ref vcmi_ref 0 vbench 0 ol
 + v(xdut.vg1p) v(xdut.vg1n) v(xdut.vg2p) v(xdut.vg2n) v(xdut.vcmi) v(vcmi_ref)
 
 * hold falls about 25.75 us in, 24 us after fclk restarts. At 100 fC the run takes half the
-* time at 1 fC and reads within 0.004 mV (wake_vg) and 0.09 us (wake_cm) of it at typical,
-* while 1 pC reads wake_vg 0.43 mV high, even with 1 fC again from 24 us (design notes, run time
-* of the corner code and power-down)
+* time at 1 fC and reads within 0.007 mV (wake_vg) and 0.12 us (wake_cm) of a reltol 1e-5
+* reference at typical, while 1 pC reads wake_vg 0.43 mV high, and 0.59 mV with 10 fC again
+* from 24 us (design notes, run time of the corner code and power-down)
 .options chgtol=1e-13
 .tran 5n 26u uic
 .control

@@ -2517,3 +2517,87 @@ Operating point of the codes block at ss_1p08V_m20C
    tt_1p20V_27C (11.115 mV against 11.105 mV), and the deck now sets it. The series switch of
    the bias block's input diode (``bias_cut``) was tried again with ``noopiter`` in ``loop_cm``:
    its operating point still failed at ss_1p08V_m20C, in 567 s, so the switch stays out.
+
+Run time of the corner code and power-down
+------------------------------------------
+
+The clean-clone run on commit 45204bf needed 13,847.7 s of ngspice time against 9,900 s. Four
+changes shorten it, each read against the deck before it and against a reference run at
+reltol = 1e-5, chgtol = 1e-17 and trtol 1. All runs below are ``signoff sim`` runs at
+tt_1p20V_27C of 2026-12-24 on the schematic OTA, while two to seven other runs shared the
+machine, so the times compare only roughly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Settings
+     - Time (s)
+     - Figures
+   * - wake
+     - reference
+     - 3171.3
+     - wake_cm 4.871 us; wake_vg 0.0215 mV; vcmi 0.0097 mV from the reference block's
+   * - wake
+     - sign-off options, 1 fC (the deck before)
+     - 318.1
+     - 4.840 us; 0.0187 mV; 0.0070 mV
+   * - wake
+     - chosen: 100 fC
+     - 146.0
+     - 4.751 us; 0.0149 mV; -0.0008 mV
+   * - wake
+     - 1 pC
+     - 88.9
+     - 4.826 us; 0.449 mV; -0.418 mV
+   * - wake
+     - 1 fC to 7 us, 1 pC to 24 us, 10 fC to the end
+     - 164.0
+     - 4.840 us; 0.611 mV; 0.583 mV
+   * - wake
+     - 100 fC with a 50 ns step cap
+     - 55.3
+     - none: the co-simulated sequencer stopped on time reversal
+   * - codes, block record
+     - reference, noopiter
+     - 2078.0
+     - offset shift 11.085 mV; leakage 11.06 and 10.54 pA
+   * - codes, block record
+     - sign-off options, noopiter
+     - 245.5
+     - 11.115 mV; 11.08 and 10.57 pA
+   * - codes, block record
+     - chosen: noopiter, 100 fC
+     - 104.6
+     - 11.005 mV; 10.99 and 10.45 pA
+   * - startup, rail 1
+     - reference
+     - 4157.0
+     - 5.047 us; vg_cm 0.69 and 1.60 mV
+   * - startup, rail 1
+     - first 10 us at 1 fC (the deck before)
+     - 247.9
+     - 5.041 us; vg_cm 2.49 and 3.06 mV
+   * - startup, rail 1
+     - chosen: first 10 us at 10 fC
+     - 207.3
+     - 5.022 us; vg_cm 2.49 and 3.06 mV
+   * - startup, rail 1
+     - first 10 us at 100 fC
+     - 170.8
+     - 4.887 us; vg_cm 2.49 and 3.06 mV
+
+``wake`` kept the sign-off options through its 26 us, so it ran at 1 fC all through; 100 fC
+halves it and stays within 0.12 us and 0.007 mV of the reference, while any span at 1 pC moves
+vcmi and with it ``wake_vg`` by about half a millivolt, which does not recover by the end of
+hold. The ``codes`` block at 100 fC reads its offset shift 0.08 mV under the reference, and
+model_codes the same to the printed digit. ``startup`` keeps its 1 pC span and its 100 fC after
+hold; its first 10 us at 10 fC read the settling time 0.025 us from the reference, where 100 fC
+read 0.16 us early. The vg_cm figure is made after hold and does not change with the first
+span; it reads up to 1.8 mV above the reference, against 10 mV, since the 1 pC span (the
+start-up window above) leaves vcmi a little off at the release.
+
+``seq_pd`` reads its average over two clk periods in power-down instead of four, so its deck
+ends at 5.5 us instead of 6.5 us: every period in power-down is the same, and one run of the
+longer deck at tt_1p20V_27C (sequencer of commit 45204bf) read 0.11989 uA over the first two
+and 0.11974 uA over all four. The deck took 77.0 s instead of about 103 s.
