@@ -2555,7 +2555,11 @@ machine, so the times compare only roughly.
      - 164.0
      - 4.840 us; 0.611 mV; 0.583 mV
    * - wake
-     - 100 fC with a 50 ns step cap
+     - 1 fC with a 50 ns step cap
+     - 305.6
+     - 4.838 us; 0.0547 mV; -0.0426 mV
+   * - wake
+     - 1 pC with a 50 ns step cap
      - 55.3
      - none: the co-simulated sequencer stopped on time reversal
    * - codes, block record
