@@ -16,10 +16,17 @@ vpren pren 0 0.6
 * cap costs no accuracy there and saves most of the time points; 60 samples after hold
 .tran 5n 429u 0 50n uic
 .control
-* hold at 1 pc, as in the response testbench; delete all drops the stop, or resume would stop at once
+* hold at 1 pc, as in the response testbench; delete all drops the stop, or resume would stop at once.
+* the supply ramp and reset run at the sign-off options: since fclk passes clk during reset, the
+* clock generator switches in the ramp, and at 1 pc with the 50 ns step cap the step collapsed at
+* 89.6 ns at ss_1p08V_85C ("timestep too small", node vcm; design notes, run time of the corner
+* code and power-down)
+stop when time > 1u
+run
+delete all
 option chgtol=1e-12
 stop when time > 188u
-run
+resume
 delete all
 option chgtol=1e-13
 resume

@@ -2605,3 +2605,50 @@ start-up window above) leaves vcmi a little off at the release.
 ends at 5.5 us instead of 6.5 us: every period in power-down is the same, and one run of the
 longer deck at tt_1p20V_27C (sequencer of commit 45204bf) read 0.11989 uA over the first two
 and 0.11974 uA over all four. The deck took 77.0 s instead of about 103 s.
+
+Attempts on the code-7 offset shift
+-----------------------------------
+
+The bound needs less than about 1 pA into each virtual ground at typical (11 to 14 pA
+measured) and 1.4 pA at ss_1p08V_85C (38 to 66 pA). Operating points of the OTA alone with its
+bias block (the ``ota_op`` deck with current meters in its input resistors, 2026-12-24) put the
+gate current of each input at 9.3 pA at tt_1p20V_27C, 19.4 pA at ff_1p32V_m20C, 3.6 pA at
+ss_1p08V_m20C and 3.5 pA at ss_1p08V_85C, so the input quad carries most of the leakage at
+typical and fast but little of it at the hot corner, where the switches on the node carry the
+rest. Three attempts, each a ``signoff sim ... codes --schematic`` run of 2026-12-24 against
+the unchanged schematic (14.08 mV at tt_1p20V_27C, 46.86 mV at ss_1p08V_85C), are recorded in
+``signoff/attempts``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Bound (mV)
+     - Leakage (pA)
+   * - input quad at 16 um / 0.5 um, half the gate area
+     - tt_1p20V_27C
+     - 10.67
+     - 10.88 and 9.97
+   * - input quad as thick-oxide sg13_hv_pmos, no gate tunnelling
+     - tt_1p20V_27C
+     - 5.18
+     - 5.79 and 4.46
+   * - every switch at 0.26 um
+     - ss_1p08V_85C
+     - 51.36
+     - 72.51 and 41.43
+
+Even with no gate current at the inputs the switches leave 4.5 to 5.8 pA at typical, and
+longer switches leak more at the hot corner. The row is out of reach with these switches at
+this integrating capacitance and stays printed as unmet with its figures from the sign-off run.
+
+Step collapse of code3_response in the supply ramp
+   The clean-clone ``.ci/run`` on commit 26e2267 (2026-12-24) lost ``code3_response`` at
+   ss_1p08V_85C: ngspice stopped with "timestep too small" at 89.6 ns, in the 200 ns supply
+   ramp, on node vcm. The deck ran from time 0 at 1 pC with its 50 ns step cap, and since fclk
+   passes clk while rst_n is low the clock generator now switches inside the ramp. A 3 us cut of
+   the deck failed the same way, and passed with a 5 ns step cap or with the first microsecond
+   at the sign-off options. The deck now runs its first microsecond at the sign-off options, then
+   1 pC to 188 us and 100 fC after. ``signoff sim`` of 2026-12-24 at ss_1p08V_85C then read
+   -3.0546 dB at 2.5 kHz and -0.0154 dB DC (-3.055 and -0.015 dB on commit 45204bf) in 441 s.
