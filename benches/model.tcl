@@ -19,7 +19,6 @@ set top [file join $root ip olobiquad.spice]
 # clock edge near 25.25 us, so the step lands in p2 after the fifth sample and
 # the record holds 40 samples from the release.
 set t_rst 600e-9
-set t_quiet 25e-6
 set t_step 27.6e-6
 set t_end 45.5e-6
 set level 0.1
@@ -55,7 +54,7 @@ if {[catch {
 }
 
 # transistor reference: whole circuit, step in p2 after the fifth sample from the release of hold
-deck response [string map [list @T_RST@ $t_rst @T_QUIET@ $t_quiet @T_STEP@ $t_step @T_END@ $t_end \
+deck response [string map [list @T_RST@ $t_rst @T_STEP@ $t_step @T_END@ $t_end \
         @LOW@ [expr {0.6 - $level / 2.0}] @HIGH@ [expr {0.6 + $level / 2.0}]] {olobiquad model: transistor step response after hold, sampled at the end of p1
 .include @HEADER@
 .include @CELLS@
@@ -71,19 +70,13 @@ vprep prep 0 0.6
 vpren pren 0 0.6
 
 .save v(outp) v(outn) v(inp) v(inn) v(xdut.p1) v(xdut.hold)
-* 100 fc as in the response testbench; at 10 fc the ff fit moved by 0.1 db
-.options chgtol=1e-13
+* the whole record at 1 pc, as in the response testbench: against 100 fc after the release of
+* hold the circuit's gain at 20 khz moved by 0.012 db at typical and 0.005 db at ff_1p32V_m20C
+* (design notes, run time of the corner code and power-down)
+.options chgtol=1e-12
 .tran 5n @T_END@ uic
 .control
-* the run up to just before the release of hold only brings the filter to its reset state,
-* for which 1 pc serves (design notes, cost of the model testbench). delete all drops the
-* stop, or resume would stop at once
-option chgtol=1e-12
-stop when time > @T_QUIET@
 run
-delete all
-option chgtol=1e-13
-resume
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let p1 = v(xdut.p1)
@@ -105,9 +98,6 @@ if {[catch {
     set table [meas::read_table response.txt {vout vin p1 hold}]
     dict with table {}
     set release [lindex [meas::edges $time $hold [meas::logic_level] fall] 0]
-    if {$release <= $t_quiet} {
-        error "hold fell at $release s, inside the run at 1 pC that ends at $t_quiet s"
-    }
     set ends [meas::after_time [meas::phase_ends $time $p1] $release]
     set circuit [dict create t $ends u [meas::sample $time $vin $ends] y [meas::sample $time $vout $ends]]
 } message]} {
