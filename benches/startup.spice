@@ -19,10 +19,10 @@ vpren pren 0 0.6
 + v(xdut.xota2.x1) v(xdut.xota2.y1) v(xdut.xota2.x2) v(xdut.xota2.y2)
 
 * hold falls about 25.3 us in, then 20 cycles of filtering
-* the first 10 us at 10 fc: at typical, rail 1, the settling time reads 5.022 us against 5.041 us
-* at 1 fc and 5.047 us in a reltol 1e-5 reference, 100 fc read 4.887 us (design notes, run time
-* of the corner code and power-down)
-.options chgtol=1e-14
+* the first 10 us at 100 fc: at typical, rail 1, the settling time reads 4.887 us against 5.041 us
+* at 1 fc and 5.047 us in a reltol 1e-5 reference, and at rail 0 within 0.27 us of 10 fc at every
+* corner, in about 60% of the time (design notes, run time of the corner code and power-down)
+.options chgtol=1e-13
 .tran 5n 36u uic
 .control
 * the common mode settles in the first 10 us at every corner and is then held flat by the

@@ -2597,7 +2597,46 @@ vcmi and with it ``wake_vg`` by about half a millivolt, which does not recover b
 hold. The ``codes`` block at 100 fC reads its offset shift 0.08 mV under the reference, and
 model_codes the same to the printed digit. ``startup`` keeps its 1 pC span and its 100 fC after
 hold; its first 10 us at 10 fC read the settling time 0.025 us from the reference, where 100 fC
-read 0.16 us early. The vg_cm figure is made after hold and does not change with the first
+read 0.16 us early. 10 fC was chosen first and went through the clean-clone run on commit
+26e2267; that run read 10,272.5 s of ngspice time with ``code3_response`` failed early (below),
+so ``startup`` was moved to 100 fC as well. ``signoff sim`` runs at rail 0 of 2026-12-24 at
+100 fC against the 10 fC figures of that clean-clone run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 fC (us)
+     - 10 fC (us)
+     - Time at 100 fC, 10 fC (s)
+   * - tt_1p20V_27C
+     - 4.708
+     - 4.711
+     - 125.1, 215.4
+   * - ss_1p08V_m20C
+     - 3.674
+     - 3.692
+     - 119.9, 216.2
+   * - ss_1p08V_85C
+     - 4.751
+     - 5.019
+     - 136.9, 233.2
+   * - ff_1p32V_m20C
+     - 4.713
+     - 4.704
+     - 131.2, 225.8
+
+The clean-clone run had eight runs sharing the machine and these four, so part of the time
+difference is load. The settling time reads up to 0.27 us early at 100 fC, against a 20 us row.
+
+The model testbench's transistor record (hold, then a 0.1 V step and 40 samples) ran at 1 pC
+until just before hold falls and at 100 fC after. It now runs at 1 pC throughout, as the
+``response`` testbench does. ``signoff sim`` of ``model`` on 2026-12-24 read the circuit's gain
+at 20 kHz at -3.0565 dB at tt_1p20V_27C and -3.0408 dB at ff_1p32V_m20C, against -3.0446 and
+-3.0462 dB in the clean-clone run on commit 26e2267, so model_match moved by 0.012 and 0.005 dB
+against its 0.2 dB, and the record took 128 to 132 s instead of 176 to 183 s. No tight reference
+of this record was run; the ``response`` testbench's reference (the start-up window above)
+is the same circuit with a 0.2 V step. The vg_cm figure is made after hold and does not change with the first
 span; it reads up to 1.8 mV above the reference, against 10 mV, since the 1 pC span (the
 start-up window above) leaves vcmi a little off at the release.
 
