@@ -118,8 +118,8 @@ Results
 -------
 
 Every figure below is from the clean-clone ``.ci/run`` sign-off run of 2026-12-24 on commit
-45204bf, which ended SIGNOFF FAIL on three rows at ss_1p08V_m20C and on ``cm_startup_ramp`` (the
-README gives the causes and the commits that mend them). The OTA is simulated from
+55fba01, which ended SIGNOFF OPEN, every failed row being on the pending list (stack_margin and
+ota_gain_rest at the slow corners and the code-7 offset shift). The OTA is simulated from
 its extracted layout in every transistor testbench. The bias block, the clock generator, the
 switched-capacitor network and the transmission gates are schematic with estimated wire loads,
 and the sequencer's RTL is co-simulated. Min and max are over the four corners tt_1p20V_27C,
@@ -144,9 +144,9 @@ whether a figure comes from the model or from transistors with the extracted OTA
      - -3.0 +- 0.4
      - extracted
    * - DC gain
-     - -0.0186
+     - -0.0187
      - -0.0127
-     - -0.0083
+     - -0.0081
      - dB
      - +- 0.1
      - extracted
@@ -158,37 +158,37 @@ whether a figure comes from the model or from transistors with the extracted OTA
      - +- 0.2, typical only
      - extracted
    * - Settling to 0.1% after the SAR connects
-     - 44.6
-     - 70.6
-     - 97.1
+     - 44.7
+     - 70.4
+     - 97.0
      - ns
      - 200 max (150 stretch)
      - extracted
    * - OTA offset sigma, 50 samples
      - 
-     - 1.86
+     - 1.91
      - 
      - mV
      - 2 max (1 stretch), typical only
      - extracted
    * - Output common mode under mismatch, mean and three sigma
-     - -8.5
-     - -8.4
-     - -7.3
+     - 7.2
+     - 7.4
+     - 7.8
      - mV
      - +- 10
      - extracted
    * - Output common mode of the clocked circuit, no mismatch
-     - -1.37
-     - -0.09
-     - 0.26
+     - -1.55
+     - -0.50
+     - 0.27
      - mV
      - +- 10
      - extracted
    * - Differential phase margin, four integrator and phase cases
      - 58.8
      - 62.6
-     - 67.0
+     - 68.7
      - deg
      - 55 min
      - extracted
@@ -207,23 +207,23 @@ whether a figure comes from the model or from transistors with the extracted OTA
      - 45 min
      - extracted
    * - Output common mode within 10 mV after power-up, either rail
-     - 3.09
-     - 5.15
-     - 5.53
+     - 4.17
+     - 4.89
+     - 5.11
      - us
      - 20 max
      - extracted
    * - The same with the supplies ramped over 10 us
-     - 14.09
-     - 
-     - 14.09
+     - 8.52
+     - 8.69
+     - 10.58
      - us
      - 20 max
      - extracted
    * - Virtual grounds from vcmi after hold
-     - 2.5
-     - 3.3
-     - 4.3
+     - 2.6
+     - 3.1
+     - 4.0
      - mV
      - 10 max
      - extracted
@@ -277,9 +277,9 @@ whether a figure comes from the model or from transistors with the extracted OTA
      - -60 max
      - model
    * - Model minus transistors, gain at 20 kHz
-     - -0.016
-     - -0.003
-     - 0.003
+     - 0.000
+     - 0.009
+     - 0.010
      - dB
      - +- 0.2
      - model and extracted
@@ -353,34 +353,35 @@ band, and the channel's anti-alias filter must be set for the lowest fclk that i
      - 125 kHz
      - 1.786 ms (3571 clk edges)
      - -3.0474 dB
-     - 1.31 mV
+     - 1.30 mV
    * - 5
      - 625 Hz
      - 62.5 kHz
      - 3.57 ms (7139 clk edges)
      - -3.0474 dB
-     - 2.71 mV
+     - 2.69 mV
    * - 6
      - 312.5 Hz
      - 31.25 kHz
      - 7.138 ms (14275 clk edges)
      - -3.0474 dB
-     - 5.50 mV
+     - 5.46 mV
    * - 7
      - 156.25 Hz
      - 15.625 kHz
      - 14.27 ms (28547 clk edges)
      - -3.0474 dB
-     - 11.09 mV
+     - 11.01 mV
 
 Ready rises on the (3 + 223 x 2^fsel)-th rising clk edge after rst_n rises or pd falls, at a 2 MHz
 clock. The model's gain at f_c is that of the ``codes`` testbench at tt_1p20V_27C, the same at
 every code, because leakage adds an offset and not a gain error. The offset shift is the bound
 that ``codes`` reads at code 7, where the charge that each virtual ground loses in a phase is
 taken as unmatched between the two sides, scaled to the other codes by (2^fsel - 1) / 127,
-since the charge lost a cycle grows with the phase length. Gate tunnelling of the OTA's PMOS
-input devices puts about 11 pA into each virtual ground at typical, so the bound misses its
-1 mV budget from code 4 on, and more at the hot and fast corners (below). The real shift is the
+since the charge lost a cycle grows with the phase length. Gate tunnelling of the OTA's
+thin-oxide input devices and the switches on the node put about 11 pA into each virtual ground
+at typical, the switches most of it at the hot corner, so the bound misses its 1 mV budget from
+code 4 on, and more at the hot and fast corners (below). The real shift is the
 mismatch of that current between the sides, which was not simulated.
 
 .. list-table::
@@ -393,20 +394,20 @@ mismatch of that current between the sides, which was not simulated.
      - ff_1p32V_m20C
      - Limit
    * - Output offset shift, code 7 less code 0, unmatched bound (mV)
-     - 11.09
-     - not run
-     - 42.55
-     - 32.62
+     - 11.01
+     - 2.80
+     - 45.88
+     - 45.56
      - 1 max (unmet, pending)
    * - Leakage into a virtual ground, integrator 1 (pA)
-     - 11.1
-     - not run
-     - 62.3
-     - 40.6
+     - 11.0
+     - 2.7
+     - 65.0
+     - 45.9
      -
    * - Model's gain at f_c, worst of the eight codes (dB)
      - -3.047
-     - not run
+     - -3.045
      - -3.057
      - -3.041
      - -3.0 +- 0.4
@@ -419,32 +420,32 @@ mismatch of that current between the sides, which was not simulated.
    * - DC gain at code 3, whole circuit (dB)
      -
      -
-     - -0.0153
+     - -0.0154
      -
      - +- 0.1
    * - Supply current in power-down, vdd and vdd_dig, analog part (uA)
-     - 0.101
+     - 0.104
      - 0.036
-     - 0.206
-     - 0.091
+     - 0.217
+     - 0.093
      - 1 max with the sequencer
    * - Sequencer alone in power-down, vdd_dig (uA)
-     - 0.120
+     - 0.119
      - 0.074
-     - 0.089
-     - 0.211
+     - 0.090
+     - 0.207
      - 0.79 max
    * - Output common mode within 10 mV after pd falls (us)
-     - 4.59
-     - 3.13
-     - 5.01
-     - 4.59
+     - 4.75
+     - 3.69
+     - 5.07
+     - 4.56
      - 20 max
    * - Virtual grounds from vcmi at the end of hold after wake-up (mV)
-     - 0.04
-     - 0.59
-     - 0.47
-     - 0.44
+     - 0.01
+     - 0.45
+     - 0.30
+     - 0.46
      - 10 max
 
 Every figure in this table is from the sign-off run named in the results. The power-down current
@@ -453,9 +454,11 @@ the two. The whole-circuit testbenches see the sequencer as its co-simulated RTL
 only its buffers' current, so the sequencer's flip-flops are measured on their kit cells alone by
 ``seq_pd``. In power-down the sequencer stops fclk high, so phase 1 stays asserted and the
 integrators stay cleared, drops ready, and stops the clock of every register but its pd
-synchroniser with the kit's clock gate. The clock generator holds sar low, and the bias block cuts
-its input diode from ibias, pulls every bias line to its rail and pulls vcmi to vdd, which turns
-every follower and input device off. When pd falls, the bias restarts from ibias, vcmi returns
+synchroniser with the kit's clock gate. The clock generator holds sar low, and the bias block
+pulls every bias line to its rail, the gate line of its input diode included, and pulls vcmi to
+vdd, which turns every follower and input device off. The input diode is not cut from ibias, so
+the outside 10 uA runs to ground in power-down, outside the vdd and vdd_dig current
+(``signoff/pending``, bias_cut). When pd falls, the bias restarts from ibias, vcmi returns
 from vdd through its replica's sink, and the sequencer runs hold and ready as after reset. The
 wake-up testbench starts with vcmi and the virtual grounds at vdd and the outputs at vss, where a
 long power-down leaves them.

@@ -50,36 +50,32 @@ switches the bias block off.
 ## Results
 
 Every figure below is from the `.ci/run` sign-off run on a clean clone on 2026-12-24 on commit
-45204bf. That run ended SIGNOFF FAIL for `signoff/olobiquad.toml`: the operating points of
-`loop_cm` and of the `codes` block failed at ss_1p08V_m20C (no pm_cm, code7_offset_shift or
-model_codes figure there), and 7 of the 8 `startup_ramp` records ended before the common mode
-had settled, because fclk was then held high while rst_n was low. The commits after it mend the
-three (the bias block's input diode without its series switch, and fclk passing clk until the
-reset synchroniser releases), which `signoff sim` runs at single corners show but no clean-clone
-run has yet (`signoff/pending`). `signoff/olobiquad_ota.toml` passed. The OTA is simulated from its
-extracted layout in every testbench. The bias block, the clock generator, the switched-capacitor
-network and the transmission gates are schematic with estimated wire loads, and the sequencer's
-RTL is co-simulated. THD comes from the real-number model with the parameters characterised at
-each corner. The worst value over the printed cases is given, and a blank cell is a corner that
-the row does not run or that gave no figure. `doc/datasheet.rst` has the full table, the curves,
-a noise estimate and the area.
+55fba01 (empty HOME, 8 cores). It ended SIGNOFF OPEN for `signoff/olobiquad.toml`, every failed
+row being on the pending list (stack_margin and ota_gain_rest at the slow corners and the code-7
+offset shift, the last two recorded as out of reach after three attempts each), and SIGNOFF PASS for
+`signoff/olobiquad_ota.toml`. The OTA is simulated from its extracted layout in every testbench.
+The bias block, the clock generator, the switched-capacitor network and the transmission gates
+are schematic with estimated wire loads, and the sequencer's RTL is co-simulated. THD comes from
+the real-number model with the parameters characterised at each corner. The worst value over the
+printed cases is given, and a blank cell is a corner that the row does not run.
+`doc/datasheet.rst` has the full table, the curves, a noise estimate and the area.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m20C | ss_1p08V_85C | ff_1p32V_m20C |
 |---|---|---|---|---|---|
-| settling, 0.1% after the SAR connects (ns) | 200 max (150 stretch) | 70.6 | 83.8 | 97.1 | 44.6 |
+| settling, 0.1% after the SAR connects (ns) | 200 max (150 stretch) | 70.4 | 83.7 | 97.0 | 44.7 |
 | gain at 20 kHz relative to DC (dB) | -3.0 +- 0.4 | -3.046 | -3.054 | -3.058 | -3.041 |
 | DC gain (dB) | +- 0.1 | -0.013 | -0.019 | -0.015 | -0.008 |
 | function, 10 kHz gain error (dB) | +- 0.2, typical only | -0.028 |  |  |  |
-| OTA offset sigma, 50 samples (mV) | 2 max (1 stretch), typical only | 1.86 |  |  |  |
-| output common mode under mismatch, mean and three sigma (mV) | +- 10 | -8.4 | -7.3 | -8.5 | -8.4 |
-| output common mode of the clocked circuit, no mismatch (mV) | +- 10 | -0.09 | 0.26 | -0.20 | -1.37 |
-| differential phase margin, four cases (deg) | 55 min | 62.6 | 67.0 | 65.5 | 58.8 |
+| OTA offset sigma, 50 samples (mV) | 2 max (1 stretch), typical only | 1.91 |  |  |  |
+| output common mode under mismatch, mean and three sigma (mV) | +- 10 | 7.4 | 7.6 | 7.8 | 7.2 |
+| output common mode of the clocked circuit, no mismatch (mV) | +- 10 | -0.50 | 0.27 | -0.20 | -1.55 |
+| differential phase margin, four cases (deg) | 55 min | 62.6 | 68.7 | 65.5 | 58.8 |
 | common-mode phase margin, four cases (deg) | 55 min | 88.2 | 87.8 | 88.2 | 88.3 |
 | follower loop phase margin, both sides (deg) | 45 min | 58.5 | 58.7 | 58.1 | 59.1 |
 | vbcm replica loop phase margin (deg) | 45 min | 55.3 | 57.2 | 57.1 | 53.9 |
-| output common mode within 10 mV, either rail (us) | 20 max | 5.15 | 3.09 | 5.53 | 5.29 |
-| the same with the supplies ramped over 10 us (us) | 20 max |  | 14.09 |  |  |
-| virtual grounds from vcmi after hold, either rail (mV) | 10 max | 3.3 | 2.5 | 3.0 | 4.3 |
+| output common mode within 10 mV, either rail (us) | 20 max | 4.89 | 4.17 | 5.11 | 4.85 |
+| the same with the supplies ramped over 10 us (us) | 20 max | 8.69 | 9.54 | 8.52 | 10.58 |
+| virtual grounds from vcmi after hold, either rail (mV) | 10 max | 3.1 | 2.6 | 3.1 | 4.0 |
 | supply current of vdd (uA) | 300 max (150 budget), typical only | 90.0 |  |  |  |
 | static current of one OTA (uA) | 50 max, typical only | 27.4 |  |  |  |
 | peak current at the load against static current | 1.5 min (2 at typical) | 2.63 | 2.66 | 2.08 | 2.89 |
@@ -87,23 +83,23 @@ a noise estimate and the area.
 | OTA gain at rest (dB) | 60 min | 60.8 | 61.7 | 58.0 | 63.7 |
 | OTA gain at +-0.4 V differential output (dB) | 50 min | 60.6 | 60.4 | 52.5 | 63.4 |
 | THD, 0.8 Vpp differential at 2 kHz, model (dB) | -60 max | -110.3 | -97.8 | -80.0 | -112.4 |
-| model minus transistors at 20 kHz (dB) | +- 0.2 | -0.003 | -0.016 | 0.003 | -0.002 |
+| model minus transistors at 20 kHz (dB) | +- 0.2 | 0.009 | 0.010 | 0.006 | 0.000 |
 | sar drive margin to p2 (ns) | 1 min | 4.16 | 6.06 | 6.91 | 2.70 |
 | non-overlap of p1 and p2, both edges (ns) | 2 to 10 | 4.09 to 4.15 | 5.95 to 6.03 | 6.80 to 6.89 | 2.67 to 2.71 |
 | p1d, p2d after p1, p2 (ns) | 1 min | 3.00 | 4.38 | 5.09 | 1.93 |
-| supply current in power-down, analog part (uA) | 1 max with the sequencer | 0.101 | 0.036 | 0.206 | 0.091 |
-| sequencer alone in power-down (uA) | 0.79 max | 0.120 | 0.074 | 0.089 | 0.211 |
-| output common mode within 10 mV after pd falls (us) | 20 max | 4.59 | 3.13 | 5.01 | 4.59 |
-| virtual grounds from vcmi at the end of hold after wake-up (mV) | 10 max | 0.04 | 0.59 | 0.47 | 0.44 |
-| output offset shift, code 7 less code 0, unmatched bound (mV) | 1 max | 11.1 |  | 42.5 | 32.6 |
-| model gain at f_c, worst of the eight codes (dB) | -3.0 +- 0.4 | -3.047 |  | -3.057 | -3.041 |
+| supply current in power-down, analog part (uA) | 1 max with the sequencer | 0.104 | 0.036 | 0.217 | 0.093 |
+| sequencer alone in power-down (uA) | 0.79 max | 0.119 | 0.074 | 0.090 | 0.207 |
+| output common mode within 10 mV after pd falls (us) | 20 max | 4.75 | 3.69 | 5.07 | 4.56 |
+| virtual grounds from vcmi at the end of hold after wake-up (mV) | 10 max | 0.01 | 0.45 | 0.30 | 0.46 |
+| output offset shift, code 7 less code 0, unmatched bound (mV) | 1 max | 11.0 | 2.8 | 45.9 | 45.6 |
+| model gain at f_c, worst of the eight codes (dB) | -3.0 +- 0.4 | -3.047 | -3.045 | -3.057 | -3.041 |
 | gain at 2.5 kHz at code 3, whole circuit (dB) | -3.0 +- 0.4 |  |  | -3.055 |  |
 | DC gain at code 3, whole circuit (dB) | +- 0.1 |  |  | -0.015 |  |
 
 The sequencer's testbench around the model found no failure and its reset test no unknown
 output, with fclk's shortest phase one clk period at codes 1 to 7 and half a clk period at code
-0, where fclk is clk itself. Routed by OpenROAD with its clock gate, the sequencer has 147.5 ns of
-setup slack and 0.139 ns of hold slack at the slow and fast corners with a 5% derate, and no
+0, where fclk is clk itself. Routed by OpenROAD with its clock gate, the sequencer has 147.3 ns of
+setup slack and 0.136 ns of hold slack at the slow and fast corners with a 5% derate, and no
 route violation. The drawn OTA passes DRC and LVS, holds its differential phase margin on its own
 configuration, and covers 21,615 um2. The offset sigma is an estimate from 50 samples with about
 10% standard error. Against a class-A folded cascode that settles the filter in the same time at
@@ -111,9 +107,10 @@ ss_1p08V_85C, the OTA draws 37.2% of the static current (`make compare`, in
 `doc/design_notes.rst`). The six planted faults (an output short with swapped enables, a quad
 well tied to vdd, the vbcm replica's CMFB sink drawn narrow, a hold count one short, the code
 register loading while the filter runs, and vcmi pulled to vss in power-down) are each caught.
-The output offset shift from code 0 to code 7 misses its 1 mV by far, because of gate current
-into the virtual grounds. The run needed 13,847.7 s of ngspice time and 53 min 45 s, over its
-budget of 9,900 s and 30 minutes; that and the other open items are listed in `signoff/pending`.
+The output offset shift from code 0 to code 7 misses its 1 mV by far, because of gate current of
+the OTA's input devices and leakage of the switches on the virtual grounds. The run needed
+8,938.7 s of ngspice time, within its 9,900 s, but 38 min 53 s of wall time against 30 minutes;
+that and the other open items are listed in `signoff/pending`.
 
 ## Use
 
