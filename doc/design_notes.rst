@@ -2691,3 +2691,11 @@ Step collapse of code3_response in the supply ramp
    at the sign-off options. The deck now runs its first microsecond at the sign-off options, then
    1 pC to 188 us and 100 fC after. ``signoff sim`` of 2026-12-24 at ss_1p08V_85C then read
    -3.0546 dB at 2.5 kHz and -0.0154 dB DC (-3.055 and -0.015 dB on commit 45204bf) in 441 s.
+
+The clean-clone ``.ci/run`` on commit 55fba01 (2026-12-24, empty HOME, 8 cores) ended SIGNOFF
+OPEN for the filter and SIGNOFF PASS for the OTA in 38 min 53 s, with 8,938.7 s of ngspice time
+(``make times``). Its spec group took 1,437 s of wall time, of which the last 344 s ran
+``code3_response`` alone: rows run in the configuration's order, and the code-3 rows came last.
+With the slow-code rows moved ahead of the project's other rows, the run on commit 8f70a95 read
+the same figures, took 1,172 s in the spec group, 649 s in the faults (the replica fault's four
+model runs one after another, 578.9 s of them), 32 min 36 s in all and 8,763.4 s of ngspice time.

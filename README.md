@@ -109,8 +109,9 @@ well tied to vdd, the vbcm replica's CMFB sink drawn narrow, a hold count one sh
 register loading while the filter runs, and vcmi pulled to vss in power-down) are each caught.
 The output offset shift from code 0 to code 7 misses its 1 mV by far, because of gate current of
 the OTA's input devices and leakage of the switches on the virtual grounds. The run needed
-8,938.7 s of ngspice time, within its 9,900 s, but 38 min 53 s of wall time against 30 minutes;
-that and the other open items are listed in `signoff/pending`.
+8,938.7 s of ngspice time, within its 9,900 s, and 38 min 53 s of wall time; with the slow-code
+rows moved first, the run on commit 8f70a95 read the same figures in 8,763.4 s and 32 min 36 s,
+still over the 30 minutes. That and the other open items are listed in `signoff/pending`.
 
 ## Use
 
