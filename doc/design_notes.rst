@@ -2682,6 +2682,9 @@ Even with no gate current at the inputs the switches leave 4.5 to 5.8 pA at typi
 longer switches leak more at the hot corner. The row is out of reach with these switches at
 this integrating capacitance and stays printed as unmet with its figures from the sign-off run.
 
+Design failures of the run-time changes
+---------------------------------------
+
 Step collapse of code3_response in the supply ramp
    The clean-clone ``.ci/run`` on commit 26e2267 (2026-12-24) lost ``code3_response`` at
    ss_1p08V_85C: ngspice stopped with "timestep too small" at 89.6 ns, in the 200 ns supply
