@@ -302,8 +302,10 @@ The offset sigma is an estimate from 50 samples with about 10% standard error. T
 reads 1.76 mV at the same seeds, a second estimate, since the kit scales VT mismatch with each
 device's total width. Both miss the 1 mV stretch goal. At 1.08 V and 85 C one output at 0.8 V
 leaves too little headroom for the PMOS source and cascode together, so the stack margin and the
-gain at rest miss their rows there. THD is worst at ss_1p08V_85C, where the OTA's gain falls from
-57.8 dB at rest to 52.3 dB at 0.4 V differential output.
+gain at rest miss their rows there. The THD figures are the model's, and the model holds only the
+OTA's gain against output swing; no transistor THD run was made. The model's THD is worst at
+ss_1p08V_85C, where the OTA's gain falls from 57.8 dB at rest to 52.3 dB at 0.4 V differential
+output.
 
 Modes
 -----
@@ -448,20 +450,21 @@ mismatch of that current between the sides, which was not simulated.
      - 0.46
      - 10 max
 
-Every figure in this table is from the sign-off run named in the results. The power-down current
-is read from a transient 2 us and 100 us after pd rises, with the clock running, the larger of
-the two. The whole-circuit testbenches see the sequencer as its co-simulated RTL, which draws
-only its buffers' current, so the sequencer's flip-flops are measured on their kit cells alone by
-``seq_pd``. In power-down the sequencer stops fclk high, so phase 1 stays asserted and the
-integrators stay cleared, drops ready, and stops the clock of every register but its pd
-synchroniser with the kit's clock gate. The clock generator holds sar low, and the bias block
-pulls every bias line to its rail, the gate line of its input diode included, and pulls vcmi to
-vdd, which turns every follower and input device off. The input diode is not cut from ibias, so
-the outside 10 uA runs to ground in power-down, outside the vdd and vdd_dig current
-(``signoff/pending``, bias_cut). When pd falls, the bias restarts from ibias, vcmi returns
-from vdd through its replica's sink, and the sequencer runs hold and ready as after reset. The
-wake-up testbench starts with vcmi and the virtual grounds at vdd and the outputs at vss, where a
-long power-down leaves them.
+Every figure in this table is from the sign-off run named in the results. The power-down current is
+read from a transient 2 us and 100 us after pd rises, with the clock running, the larger of the
+two. These figures and the 1 uA budget hold at the four corners listed; at the fast corner at
+1.32 V and 85 C the power-down current exceeds 1 uA. The whole-circuit testbenches see the sequencer
+as its co-simulated RTL, which draws only its buffers' current, so the sequencer's flip-flops are
+measured on their kit cells alone by ``seq_pd``. In power-down the sequencer stops fclk high, so
+phase 1 stays asserted and the integrators stay cleared, drops ready, and stops the clock of every
+register but its pd synchroniser with the kit's clock gate. The clock generator holds sar low, and
+the bias block pulls every bias line to its rail, the gate line of its input diode included, and
+pulls vcmi to vdd, which turns every follower and input device off. The input diode is not cut from
+ibias, so the outside 10 uA runs to ground in power-down, outside the vdd and vdd_dig current
+(``signoff/pending``, bias_cut). When pd falls, the bias restarts from ibias, vcmi returns from vdd
+through its replica's sink, and the sequencer runs hold and ready as after reset. The wake-up
+testbench starts with vcmi and the virtual grounds at vdd and the outputs at vss, where a long
+power-down leaves them.
 
 .. image:: figures/codes.png
 

@@ -56,8 +56,11 @@ offset shift, the last two recorded as out of reach after three attempts each), 
 `signoff/olobiquad_ota.toml`. The OTA is simulated from its extracted layout in every testbench.
 The bias block, the clock generator, the switched-capacitor network and the transmission gates
 are schematic with estimated wire loads, and the sequencer's RTL is co-simulated. THD comes from
-the real-number model with the parameters characterised at each corner. The worst value over the
-printed cases is given, and a blank cell is a corner that the row does not run.
+the real-number model with the parameters characterised at each corner, so it is the model's
+figure alone: the model holds only the OTA's gain against output swing, and no transistor THD run
+was made. The worst value over the printed cases is given, and a blank cell is a corner that the row
+does not run. The power-down figures and the 1 uA budget hold at the four corners listed; at the
+fast corner at 1.32 V and 85 C the power-down current exceeds 1 uA.
 `doc/datasheet.rst` has the full table, the curves, a noise estimate and the area.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m20C | ss_1p08V_85C | ff_1p32V_m20C |
