@@ -453,9 +453,10 @@ mismatch of that current between the sides, which was not simulated.
 Every figure in this table is from the sign-off run named in the results. The power-down current is
 read from a transient 2 us and 100 us after pd rises, with the clock running, the larger of the
 two. These figures and the 1 uA budget hold at the four corners listed; at the fast corner at
-1.32 V and 85 C the power-down current exceeds 1 uA. The whole-circuit testbenches see the sequencer
-as its co-simulated RTL, which draws only its buffers' current, so the sequencer's flip-flops are
-measured on their kit cells alone by ``seq_pd``. In power-down the sequencer stops fclk high, so
+1.32 V and 85 C, which no testbench here runs, transistor runs outside the sign-off read a
+power-down current over 1 uA. The whole-circuit testbenches see the sequencer as its co-simulated
+RTL, which draws only its buffers' current, so the sequencer's flip-flops are measured on their kit
+cells alone by ``seq_pd``. In power-down the sequencer stops fclk high, so
 phase 1 stays asserted and the integrators stay cleared, drops ready, and stops the clock of every
 register but its pd synchroniser with the kit's clock gate. The clock generator holds sar low, and
 the bias block pulls every bias line to its rail, the gate line of its input diode included, and

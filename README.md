@@ -60,7 +60,8 @@ the real-number model with the parameters characterised at each corner, so it is
 figure alone: the model holds only the OTA's gain against output swing, and no transistor THD run
 was made. The worst value over the printed cases is given, and a blank cell is a corner that the row
 does not run. The power-down figures and the 1 uA budget hold at the four corners listed; at the
-fast corner at 1.32 V and 85 C the power-down current exceeds 1 uA.
+fast corner at 1.32 V and 85 C, which no testbench here runs, transistor runs outside the sign-off
+read a power-down current over 1 uA.
 `doc/datasheet.rst` has the full table, the curves, a noise estimate and the area.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m20C | ss_1p08V_85C | ff_1p32V_m20C |
